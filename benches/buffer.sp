@@ -2,6 +2,10 @@ buffer: reference buffer loaded by the ladder and fifteen comparators
 * ----------------------------------------------------------------------------
 * buffer.sp   buffer stability, wake settling and offset
 * ----------------------------------------------------------------------------
+.include cells/ref_buf.spice
+.include cells/ladder.spice
+.include cells/comp_p.spice
+.include cells/comp_n.spice
 
 * ---- Supplies and reference ----
 * The buffer has its own supply source, so its current is read apart from the
@@ -22,7 +26,7 @@ vclk   clks   0      {vdd}
 xick   clks   0 0 vdd vdd clk   sky130_fd_sc_hd__inv_2
 
 * ---- Buffer and ladder ----
-xdut   vddb 0 en vin vtop ib vbn vbp ref_buf
+xdut   vddb 0 en vin vtop fb ib vbn vbp ref_buf
 xlad   vdd 0 vtop fine r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 ladder
 
 * ---- Comparators ----
@@ -45,11 +49,9 @@ xc14   vdd 0 vcmp r14 vbn clk q14 comp_n
 xc15   vdd 0 vcmp r15 vbn clk q15 comp_n
 
 * ---- Tian probe ----
-* A copy of the buffer's feedback link carries the probe. It is opened for the
-* transient, and the cell's own link is opened for the loop gain.
-xrlnk  vtop      lnk 0 sky130_fd_pr__res_high_po_0p35 l=1
-vtian  xdut.fb   lnk    dc 0 ac 0
-itian  0         lnk    dc 0 ac 0
+* The probe joins the buffer output vtop to its feedback input fb
+vtian  fb        vtop   dc 0 ac 0
+itian  0         vtop   dc 0 ac 0
 
 .control
 set num_threads=1
@@ -57,8 +59,6 @@ set wr_singlescale
 set wr_vecnames
 
 * ---- Wake settling ----
-let rlink = @r.xdut.xrfb.x0.rbody[resistance]
-alter @r.xrlnk.x0.rbody[resistance] = 1e15
 tran 2n 14u
 echo "wake 2.003e-6" > buffer_plan.txt
 wrdata buffer_wake.txt v(vtop) v(r3)
@@ -74,18 +74,16 @@ op
 wrdata buffer_op.txt v(vtop) v(vin)
 
 * ---- Loop gain ----
-alter @r.xrlnk.x0.rbody[resistance] = rlink
-alter @r.xdut.xrfb.x0.rbody[resistance] = 1e15
 alter vtian acmag = 1
 alter itian acmag = 0
 ac dec 40 10 1g
 alter vtian acmag = 0
 alter itian acmag = 1
 ac dec 40 10 1g
-let re_lnk   = real(ac1.v(lnk))
-let im_lnk   = imag(ac1.v(lnk))
-let re_fb    = real(ac1.v(xdut.fb))
-let im_fb    = imag(ac1.v(xdut.fb))
+let re_lnk   = real(ac1.v(vtop))
+let im_lnk   = imag(ac1.v(vtop))
+let re_fb    = real(ac1.v(fb))
+let im_fb    = imag(ac1.v(fb))
 let re_itian = real(i(vtian))
 let im_itian = imag(i(vtian))
 wrdata buffer_ac.txt re_lnk im_lnk re_fb im_fb re_itian im_itian

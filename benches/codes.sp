@@ -2,6 +2,12 @@ codes converter held awake, input at the 16 centres of each range
 * ----------------------------------------------------------------------------
 * codes.sp   code centres of both ranges, converter held awake
 * ----------------------------------------------------------------------------
+.include cells/bg_core.spice
+.include cells/bg_startup.spice
+.include cells/ref_buf.spice
+.include cells/ladder.spice
+.include cells/comp_p.spice
+.include cells/comp_n.spice
 .include cells/backuprailgauge.spice
 .include build/logic/ctrl.spice
 

@@ -2,6 +2,8 @@ latch comparator testbench
 * ----------------------------------------------------------------------------
 * latch.sp   comparator decisions, hold, offset and current
 * ----------------------------------------------------------------------------
+.include cells/comp_p.spice
+.include cells/comp_n.spice
 
 * ---- Taps under test ------------------------------------------------------
 .param vrp1 = 0.075

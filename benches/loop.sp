@@ -2,12 +2,14 @@ loop bench, bandgap core loop gain by Tian's method
 * ----------------------------------------------------------------------------
 * loop.sp   bandgap core loop gain by Tian's method
 * ----------------------------------------------------------------------------
+.include cells/bg_core.spice
+.include cells/bg_startup.spice
 
 * ------------------------------ supply --------------------------------------
 vsup    vdd    0      {vdd}
 
 * ------------------------------ bandgap -------------------------------------
-xdut    vdd    0      vref   pg     ibias  bg_core
+xdut    vdd    0      vref   probe  pg     ibias  bg_core
 xstart  vdd    0      vref   pg     bg_startup
 
 * ------------------------------ loads ---------------------------------------
@@ -15,9 +17,7 @@ xmbias  ibias  ibias  0      0    sky130_fd_pr__nfet_01v8 w=1  l=8 ad=0.29 as=0.
 xmgate  0      vref   0      0    sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
 
 * ------------------------------ Tian probe ----------------------------------
-* The cell's own link xlink is opened in .control, and this copy of it carries
-* the loop from the OTA output to the gate line through the probe.
-xlinkb  xdut.out   probe  0   sky130_fd_pr__res_high_po_0p35 l=10
+* The probe joins the OTA output (amp, here probe) to the gate line pg
 vprobe  probe  pg     dc 0 ac 1
 iprobe  0      pg     dc 0 ac 0
 
@@ -25,10 +25,6 @@ iprobe  0      pg     dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* ------------------------------ open the link -------------------------------
-alter @r.xdut.xlink.x0.rbody[resistance] = 1e15
-alter @r.xdut.xlink.x0.rhead[resistance] = 1e15
 
 * ------------------------------ voltage injection ---------------------------
 ac dec 20 0.1 1e7

@@ -2,6 +2,8 @@ startup bench, bandgap settling after a supply ramp
 * ----------------------------------------------------------------------------
 * startup.sp   bandgap settling after a supply ramp
 * ----------------------------------------------------------------------------
+.include cells/bg_core.spice
+.include cells/bg_startup.spice
 
 .csparam ramp_s   = {tramp}
 
@@ -9,7 +11,7 @@ startup bench, bandgap settling after a supply ramp
 vsup    vdd    0      pwl(0 0 {tramp} {vdd})
 
 * ------------------------------ bandgap -------------------------------------
-xdut    vdd    0      vref   pg     ibias  bg_core
+xdut    vdd    0      vref   pg     pg     ibias  bg_core
 xstart  vdd    0      vref   pg     bg_startup
 
 * ------------------------------ loads ---------------------------------------

@@ -2,6 +2,10 @@ tc bench, reference drift over 0 to 70 C with the buffer and ladder
 * ----------------------------------------------------------------------------
 * tc.sp   reference drift over 0 to 70 C with the buffer and ladder
 * ----------------------------------------------------------------------------
+.include cells/bg_core.spice
+.include cells/bg_startup.spice
+.include cells/ref_buf.spice
+.include cells/ladder.spice
 
 * ------------------------------ supply --------------------------------------
 vsup    vdd    0      {vdd}
@@ -14,9 +18,9 @@ vfine   fines  0      {vdd}
 xifn    fines  0      0      vdd    vdd    fine   sky130_fd_sc_hd__inv_2
 
 * ------------------------------ bandgap and buffer --------------------------
-xdut    vdd    0      vref   pg     ibias  bg_core
+xdut    vdd    0      vref   pg     pg     ibias  bg_core
 xstart  vdd    0      vref   pg     bg_startup
-xbuf    vdd    0      en     vref   vtop   ibias  vbn    vbp    ref_buf
+xbuf    vdd    0      en     vref   vtop   vtop   ibias  vbn    vbp    ref_buf
 xlad    vdd    0      vtop   fine   r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 ladder
 
 .control

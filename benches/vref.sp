@@ -2,6 +2,8 @@ vref bench, bandgap operating point and line regulation
 * ----------------------------------------------------------------------------
 * vref.sp   bandgap operating point and line regulation
 * ----------------------------------------------------------------------------
+.include cells/bg_core.spice
+.include cells/bg_startup.spice
 
 * ------------------------------ supply --------------------------------------
 vsup    vdd    0      {vdd}
@@ -9,7 +11,7 @@ vicore  vdd    vddc   0
 vistart vdd    vdds   0
 
 * ------------------------------ bandgap -------------------------------------
-xdut    vddc   0      vref   pg     ibias  bg_core
+xdut    vddc   0      vref   pg     pg     ibias  bg_core
 xstart  vdds   0      vref   pgs    bg_startup
 * injector current, positive out of pg
 vinj    pg     pgs    0

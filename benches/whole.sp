@@ -2,6 +2,12 @@ whole converter, sleep current and two conversions from sleep
 * ----------------------------------------------------------------------------
 * whole.sp   whole converter from sleep, currents and codes
 * ----------------------------------------------------------------------------
+.include cells/bg_core.spice
+.include cells/bg_startup.spice
+.include cells/ref_buf.spice
+.include cells/ladder.spice
+.include cells/comp_p.spice
+.include cells/comp_n.spice
 .include cells/backuprailgauge.spice
 .include build/logic/ctrl.spice
 

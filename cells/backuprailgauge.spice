@@ -4,8 +4,8 @@
 * Decks include this file and build/logic/ctrl.spice, the synthesised control.
 
 * ---- Comparator bank ---------------------------------------------------------
-* Each comparator's en pin is its tail bias line: vbp for the PMOS-input ones,
-* vbn for the NMOS-input ones. Both lines are parked off while asleep.
+* Each comparator's vbias pin is its tail bias line, vbp for the PMOS-input
+* ones and vbn for the NMOS-input ones. Both lines are parked off while asleep.
 .subckt comp_bank vdd vss vin r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 vbn vbp clk
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 xc1  vdd vss vin r1  vbp clk q1  comp_p
@@ -35,11 +35,11 @@ cclk  clk  vss 60f
 .subckt backuprailgauge vdd vss vin clk rst_n en range cont code0 code1 code2 code3 range_q valid busy
 
 * always on
-xcore   vdd vss vref pg ibias bg_core
+xcore   vdd vss vref pg pg ibias bg_core
 xstart  vdd vss vref pg bg_startup
 
 * awake only
-xbuf    vdd vss wake vref vtop ibias vbn vbp ref_buf
+xbuf    vdd vss wake vref vtop vtop ibias vbn vbp ref_buf
 xladder vdd vss vtop fine r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 ladder
 xbank   vdd vss vin r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 vbn vbp strobe
 +       q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 comp_bank

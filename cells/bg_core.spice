@@ -2,7 +2,7 @@
 * bg_core.spice   sub-threshold op-amp-regulated bandgap core
 * ----------------------------------------------------------------------------
 
-.subckt bg_core vdd vss vref pg ibias
+.subckt bg_core vdd vss vref amp pg ibias
 
 * ---- Mirrors ---------------------------------------------------------------
 * Every pg leg is built from one unit, pfet_01v8 W=20 L=20 at about 20 nA.
@@ -185,13 +185,13 @@ xq2h    vss    vss    ne     sky130_fd_pr__pnp_05v5_W3p40L3p40
 * ---- OTA -------------------------------------------------------------------
 * Each input is two devices in series, which halves DIBL and doubles the area.
 * sigma(Vos) is 0.12 mV from the pair and 0.17 mV from the load, 0.21 mV in all.
-xm1a    out    na     s1     vss   sky130_fd_pr__nfet_01v8  w=40  l=20  ad=11.6  as=11.6  pd=80.58  ps=80.58  $ pair, 20 nA, IC 0.01, gm/ID 23, 1600 um2 a side
+xm1a    amp    na     s1     vss   sky130_fd_pr__nfet_01v8  w=40  l=20  ad=11.6  as=11.6  pd=80.58  ps=80.58  $ pair, 20 nA, IC 0.01, gm/ID 23, 1600 um2 a side
 xm1b    s1     na     tail   vss   sky130_fd_pr__nfet_01v8  w=40  l=20  ad=11.6  as=11.6  pd=80.58  ps=80.58
 xm2a    mir    nb     s2     vss   sky130_fd_pr__nfet_01v8  w=40  l=20  ad=11.6  as=11.6  pd=80.58  ps=80.58
 xm2b    s2     nb     tail   vss   sky130_fd_pr__nfet_01v8  w=40  l=20  ad=11.6  as=11.6  pd=80.58  ps=80.58
-xm3a    out    mir    vdd    vdd   sky130_fd_pr__pfet_01v8  w=20  l=20  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ load, three units, gm/ID 16, 1200 um2 a side
-xm3b    out    mir    vdd    vdd   sky130_fd_pr__pfet_01v8  w=20  l=20  ad=5.8   as=5.8   pd=40.58  ps=40.58
-xm3c    out    mir    vdd    vdd   sky130_fd_pr__pfet_01v8  w=20  l=20  ad=5.8   as=5.8   pd=40.58  ps=40.58
+xm3a    amp    mir    vdd    vdd   sky130_fd_pr__pfet_01v8  w=20  l=20  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ load, three units, gm/ID 16, 1200 um2 a side
+xm3b    amp    mir    vdd    vdd   sky130_fd_pr__pfet_01v8  w=20  l=20  ad=5.8   as=5.8   pd=40.58  ps=40.58
+xm3c    amp    mir    vdd    vdd   sky130_fd_pr__pfet_01v8  w=20  l=20  ad=5.8   as=5.8   pd=40.58  ps=40.58
 xm4a    mir    mir    vdd    vdd   sky130_fd_pr__pfet_01v8  w=20  l=20  ad=5.8   as=5.8   pd=40.58  ps=40.58
 xm4b    mir    mir    vdd    vdd   sky130_fd_pr__pfet_01v8  w=20  l=20  ad=5.8   as=5.8   pd=40.58  ps=40.58
 xm4c    mir    mir    vdd    vdd   sky130_fd_pr__pfet_01v8  w=20  l=20  ad=5.8   as=5.8   pd=40.58  ps=40.58
@@ -199,9 +199,9 @@ xmtd    nbias  nbias  vss    vss   sky130_fd_pr__nfet_01v8  w=4   l=8   ad=1.16 
 xmta    tail   nbias  vss    vss   sky130_fd_pr__nfet_01v8  w=4   l=8   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ tail, 2 x 20 nA
 xmtb    tail   nbias  vss    vss   sky130_fd_pr__nfet_01v8  w=4   l=8   ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* ---- Loop link and compensation --------------------------------------------
-* The loop bench opens xlink and closes the loop through a copy of it and the probe.
-xlink   out    pg     vss   sky130_fd_pr__res_high_po_0p35 l=10 $ 10 kOhm
+* ---- Compensation ----------------------------------------------------------
+* The OTA output amp leaves the cell and the level above joins it to pg, so the
+* loop bench can open the loop at the ports on an extracted netlist too.
 xcc     pg     vdd    sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF, 60 deg at every corner
 
 * ---- vref decoupling -------------------------------------------------------
@@ -214,7 +214,7 @@ cwna     na     vss   5f
 cwnb     nb     vss   5f
 cwnc     nc     vss   5f
 cwne     ne     vss   5f
-cwout    out    vss   5f
+cwamp    amp    vss   5f
 cwmir    mir    vss   5f
 cwtail   tail   vss   5f
 cwnbias  nbias  vss   5f

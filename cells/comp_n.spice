@@ -1,13 +1,13 @@
 * ----------------------------------------------------------------------------
 * comp_n.spice   NMOS-input comparator for the upper taps
 * ----------------------------------------------------------------------------
-.subckt comp_n vdd vss vin vref en clk q
+.subckt comp_n vdd vss vin vtap vbias clk q
 
 * ---- Preamplifier ------------------------------------------------------------
-* The tail mirrors the vbn diode through en, which is parked at vss asleep.
-xtail  ptail   en      vss     vss  sky130_fd_pr__nfet_01v8      w=2   l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1:1 with the vbn diode, 300 nA
+* The tail mirrors the vbn diode through vbias, which is parked at vss asleep.
+xtail  ptail   vbias   vss     vss  sky130_fd_pr__nfet_01v8      w=2   l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1:1 with the vbn diode, 300 nA
 xinv   pre_vin vin     ptail   vss  sky130_fd_pr__nfet_01v8_lvt  w=5   l=2    ad=1.45  as=1.45  pd=10.58 ps=10.58  $ 10 um2, sigma 2.4 mV pair, IC 0.1, gm/ID 25
-xinr   pre_ref vref    ptail   vss  sky130_fd_pr__nfet_01v8_lvt  w=5   l=2    ad=1.45  as=1.45  pd=10.58 ps=10.58
+xinr   pre_ref vtap    ptail   vss  sky130_fd_pr__nfet_01v8_lvt  w=5   l=2    ad=1.45  as=1.45  pd=10.58 ps=10.58
 
 * Loads in four segments a side, so that the poly capacitance is spread
 xlv1   vdd     lv1     vss          sky130_fd_pr__res_high_po_0p35 l=725   $ 2.9 MOhm a side, 0.43 V at 150 nA, gain 10

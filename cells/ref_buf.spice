@@ -2,7 +2,7 @@
 * ref_buf.spice   reference buffer and comparator bias lines
 * ----------------------------------------------------------------------------
 
-.subckt ref_buf vdd vss en vin vout ibias vbn vbp
+.subckt ref_buf vdd vss en vin vout fb ibias vbn vbp
 
 * ---- Enable inverter ----
 xmenp  enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,7 +56,6 @@ xm1    x     vin   tail  vss  sky130_fd_pr__nfet_01v8      w=4     l=1    ad=1.1
 xm2    vout  fb    tail  vss  sky130_fd_pr__nfet_01v8      w=4     l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm3    x     x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58     ; IC 10, gm/ID 7.5, adds 0.87 mV to the offset
 xm4    vout  x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrfb   vout  fb    vss  sky130_fd_pr__res_high_po_0p35 l=1                                                       ; feedback link, the loop bench breaks it here
 xmpx   x     en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; mirror off asleep
 xmpo   vout  enb   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; vout low asleep
 

@@ -10,12 +10,12 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 PORTS = {
-    "bg_core":    "vdd vss vref pg ibias",
+    "bg_core":    "vdd vss vref amp pg ibias",
     "bg_startup": "vdd vss vref pg",
-    "ref_buf":    "vdd vss en vin vout ibias vbn vbp",
+    "ref_buf":    "vdd vss en vin vout fb ibias vbn vbp",
     "ladder":     "vdd vss vtop fine " + " ".join(f"r{k}" for k in range(1, 16)),
-    "comp_p":     "vdd vss vin vref en clk q",
-    "comp_n":     "vdd vss vin vref en clk q",
+    "comp_p":     "vdd vss vin vtap vbias clk q",
+    "comp_n":     "vdd vss vin vtap vbias clk q",
 }
 TOP_PORTS = "vdd vss vin clk rst_n en range cont code0 code1 code2 code3 range_q valid busy"
 KIT_DEVICE = re.compile(r"sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|res_high_po_\w+|"
