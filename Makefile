@@ -5,10 +5,13 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC   := build/logic
+VENV    := build/venv
+GDS     := build/gds
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all logic tables demo test unit signoff pending clean
+.PHONY: all logic venv layout plots tables demo crossings test unit signoff pending clean
 
-all: logic
+all: logic layout
 
 # ---- conversion control -------------------------------------------------------
 logic: $(LOGIC)/ctrl.spice
@@ -20,6 +23,22 @@ $(LOGIC)/ctrl_synth.v $(LOGIC)/ctrl_synth.json: rtl/ctrl.sv logic/synth.tcl
 $(LOGIC)/ctrl.spice: $(LOGIC)/ctrl_synth.json logic/netlist_spice.py
 	$(PYTHON) logic/netlist_spice.py $< $@
 
+# ---- layout ---------------------------------------------------------------------
+venv: $(VENV)/.stamp
+
+$(VENV)/.stamp:
+	/usr/bin/python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install gdstk==1.0.2
+	touch $@
+
+# Every cell that layout/core.py knows, redrawn on every call (under a second)
+# so that a patched script is never taken as up to date
+layout: $(VENV)/.stamp
+	$(VENV)/bin/python layout/core.py $(GDS)
+
+plots: layout
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/plots
+
 # ---- sizing tables (committed, slow) -------------------------------------------
 tables:
 	$(PYTHON) sizing/gmid.py
@@ -28,13 +47,27 @@ tables:
 demo: logic
 	signoff sim signoff/backuprailgauge.toml whole --corner tt --samples 0
 
+# ---- crossings (outside CI) ---------------------------------------------------
+# Each block's shortest bench at every corner of signoff/crossings, one bench at
+# a time. A bench that fails a row is recorded, not stopped on.
+CROSSING_BENCHES := vref tc loop buffer startup latch offset kick codes
+
+crossings: logic
+	mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	    echo "== signoff sim signoff/crossings/crossings.toml $$bench --samples 0"; \
+	    signoff sim signoff/crossings/crossings.toml $$bench --samples 0 > build/crossings/$$bench.log 2>&1; \
+	    echo "exit status $$?" >> build/crossings/$$bench.log; \
+	done
+	$(PYTHON) signoff/crossings/table.py build/crossings
+
 # ---- checks ---------------------------------------------------------------------
 test: unit signoff pending
 
-unit: logic
+unit: logic layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:

@@ -1,0 +1,36 @@
+# ----------------------------------------------------------------------------
+# test_crossings_table.py   crossing record from signoff sim lines
+# ----------------------------------------------------------------------------
+import importlib.util
+import os
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPEC = importlib.util.spec_from_file_location("table", os.path.join(ROOT, "signoff/crossings/table.py"))
+table = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(table)
+
+LOG = """\
+tc x_fs_hot vdd=1.62: tc_ppm=9.5, box_mv=0.8
+tc x_fs_hot vdd=1.98: tc_ppm=11.25, box_mv=0.9
+tc tt mismatch: tc_ppm=9..10(sigma 1)
+row ref_tc, met on the schematic: 11.25 ppm/C (at most 120) at x_fs_hot vdd=1.98
+vref tt: vref_mv=1240
+"""
+
+
+def test_rows_keep_corner_condition_and_figures_of_their_bench_alone():
+    rows = table.parse(LOG, "tc")
+    assert rows == [("x_fs_hot", "vdd=1.62", {"tc_ppm": "9.5", "box_mv": "0.8"}),
+                    ("x_fs_hot", "vdd=1.98", {"tc_ppm": "11.25", "box_mv": "0.9"})]
+
+
+def test_a_figure_missing_from_a_row_is_shown_as_no_value():
+    text = table.table(table.parse(LOG, "tc"), "tc")
+    assert "11.25" in text and "no value" in text
+
+
+def test_a_garbled_figure_fails():
+    with pytest.raises(ValueError):
+        table.parse("loop tt: phase_margin_deg 45\n", "loop")
