@@ -9,7 +9,7 @@ VENV    := build/venv
 GDS     := build/gds
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all logic venv layout plots tables demo crossings test unit signoff pending clean
+.PHONY: all logic venv layout plots tables demo crossings terms test unit signoff pending clean
 
 all: logic layout
 
@@ -48,18 +48,22 @@ demo: logic
 	signoff sim signoff/backuprailgauge.toml whole --corner tt --samples 0
 
 # ---- crossings (outside CI) ---------------------------------------------------
-# Each block's shortest bench at every corner of signoff/crossings, one bench at
-# a time. A bench that fails a row is recorded, not stopped on.
+# Each block's shortest bench at every corner of signoff/outside/crossings.toml,
+# one bench at a time. A bench that fails a row is recorded, not stopped on.
 CROSSING_BENCHES := vref tc loop buffer startup latch offset kick codes
 
-crossings: logic
+crossings: logic layout
 	mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
-	    echo "== signoff sim signoff/crossings/crossings.toml $$bench --samples 0"; \
-	    signoff sim signoff/crossings/crossings.toml $$bench --samples 0 > build/crossings/$$bench.log 2>&1; \
+	    echo "== signoff sim signoff/outside/crossings.toml $$bench --samples 0"; \
+	    signoff sim signoff/outside/crossings.toml $$bench --samples 0 > build/crossings/$$bench.log 2>&1; \
 	    echo "exit status $$?" >> build/crossings/$$bench.log; \
 	done
-	$(PYTHON) signoff/crossings/table.py build/crossings
+	$(PYTHON) signoff/outside/table.py build/crossings
+
+# Drift terms of the ladder top (tail, ladder current, pair gm) on the schematic
+terms: logic layout
+	signoff sim signoff/outside/terms.toml terms --corner tt,ss_cold,ff_hot --schematic
 
 # ---- checks ---------------------------------------------------------------------
 test: unit signoff pending

@@ -14,8 +14,12 @@ codes converter held awake, input at the 16 centres of each range
 * The first run measures vtop, the second places the centres from it. Each
 * centre is held 1 us, stepped 0.1 us after a rising clock edge so that it has
 * 0.9 us to settle before its strobe. Its code is read 2.3 us after the step,
-* before the next capture. range rises at 26.5 us. The control then waits four
-* cycles before its next strobe, so the fine range starts at 31.1 us.
+* before the next capture. range rises at 28.5 us. The control then waits four
+* cycles before its next strobe, so the fine range starts at 33.1 us.
+*
+* Each range opens with 1.2 vtop (code 15) ahead of centre 0, and has 0 V
+* (code 0) between centres 14 and 15, so that each input outside the range is
+* followed by the centre farthest from it.
 .param vtop_cal = 1.18
 
 * KLU is twice as fast here. Keep reltol at 1e-4: at 1e-3 the steps across
@@ -35,44 +39,48 @@ vrst    rst_src   0 pwl(0 0 1.3u 0 1.302u {vdd})
 xrst    rst_src   0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
 ven     en_src    0 pwl(0 0 2.02u 0 2.022u {vdd})
 xen     en_src    0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
-vrange  range_src 0 pwl(0 0 26.5u 0 26.502u {vdd})
+vrange  range_src 0 pwl(0 0 28.5u 0 28.502u {vdd})
 xrange  range_src 0 0 vdrv vdrv range sky130_fd_sc_hd__buf_2
 vcont   cont_src  0 {vdd}
 xcont   cont_src  0 0 vdrv vdrv cont sky130_fd_sc_hd__buf_2
 
 * ---- Rail divider, a 100 kOhm source -----------------------------------------
-vrail   rail    0   pwl(0 {vtop_cal*0.5/16}
-+   11.1u {vtop_cal*0.5/16}  11.11u {vtop_cal*1.5/16}
-+   12.1u {vtop_cal*1.5/16}  12.11u {vtop_cal*2.5/16}
-+   13.1u {vtop_cal*2.5/16}  13.11u {vtop_cal*3.5/16}
-+   14.1u {vtop_cal*3.5/16}  14.11u {vtop_cal*4.5/16}
-+   15.1u {vtop_cal*4.5/16}  15.11u {vtop_cal*5.5/16}
-+   16.1u {vtop_cal*5.5/16}  16.11u {vtop_cal*6.5/16}
-+   17.1u {vtop_cal*6.5/16}  17.11u {vtop_cal*7.5/16}
-+   18.1u {vtop_cal*7.5/16}  18.11u {vtop_cal*8.5/16}
-+   19.1u {vtop_cal*8.5/16}  19.11u {vtop_cal*9.5/16}
-+   20.1u {vtop_cal*9.5/16}  20.11u {vtop_cal*10.5/16}
-+   21.1u {vtop_cal*10.5/16}  21.11u {vtop_cal*11.5/16}
-+   22.1u {vtop_cal*11.5/16}  22.11u {vtop_cal*12.5/16}
-+   23.1u {vtop_cal*12.5/16}  23.11u {vtop_cal*13.5/16}
-+   24.1u {vtop_cal*13.5/16}  24.11u {vtop_cal*14.5/16}
-+   25.1u {vtop_cal*14.5/16}  25.11u {vtop_cal*15.5/16}
-+   31.1u {vtop_cal*15.5/16}  31.11u {vtop_cal/2+vtop_cal*0.5/32}
-+   32.1u {vtop_cal/2+vtop_cal*0.5/32}  32.11u {vtop_cal/2+vtop_cal*1.5/32}
-+   33.1u {vtop_cal/2+vtop_cal*1.5/32}  33.11u {vtop_cal/2+vtop_cal*2.5/32}
-+   34.1u {vtop_cal/2+vtop_cal*2.5/32}  34.11u {vtop_cal/2+vtop_cal*3.5/32}
-+   35.1u {vtop_cal/2+vtop_cal*3.5/32}  35.11u {vtop_cal/2+vtop_cal*4.5/32}
-+   36.1u {vtop_cal/2+vtop_cal*4.5/32}  36.11u {vtop_cal/2+vtop_cal*5.5/32}
-+   37.1u {vtop_cal/2+vtop_cal*5.5/32}  37.11u {vtop_cal/2+vtop_cal*6.5/32}
-+   38.1u {vtop_cal/2+vtop_cal*6.5/32}  38.11u {vtop_cal/2+vtop_cal*7.5/32}
-+   39.1u {vtop_cal/2+vtop_cal*7.5/32}  39.11u {vtop_cal/2+vtop_cal*8.5/32}
-+   40.1u {vtop_cal/2+vtop_cal*8.5/32}  40.11u {vtop_cal/2+vtop_cal*9.5/32}
-+   41.1u {vtop_cal/2+vtop_cal*9.5/32}  41.11u {vtop_cal/2+vtop_cal*10.5/32}
-+   42.1u {vtop_cal/2+vtop_cal*10.5/32}  42.11u {vtop_cal/2+vtop_cal*11.5/32}
-+   43.1u {vtop_cal/2+vtop_cal*11.5/32}  43.11u {vtop_cal/2+vtop_cal*12.5/32}
-+   44.1u {vtop_cal/2+vtop_cal*12.5/32}  44.11u {vtop_cal/2+vtop_cal*13.5/32}
-+   45.1u {vtop_cal/2+vtop_cal*13.5/32}  45.11u {vtop_cal/2+vtop_cal*14.5/32}
-+   46.1u {vtop_cal/2+vtop_cal*14.5/32}  46.11u {vtop_cal/2+vtop_cal*15.5/32}
+vrail   rail    0   pwl(0 {1.2*vtop_cal}
++   11.1u {1.2*vtop_cal}  11.11u {vtop_cal*0.5/16}
++   12.1u {vtop_cal*0.5/16}  12.11u {vtop_cal*1.5/16}
++   13.1u {vtop_cal*1.5/16}  13.11u {vtop_cal*2.5/16}
++   14.1u {vtop_cal*2.5/16}  14.11u {vtop_cal*3.5/16}
++   15.1u {vtop_cal*3.5/16}  15.11u {vtop_cal*4.5/16}
++   16.1u {vtop_cal*4.5/16}  16.11u {vtop_cal*5.5/16}
++   17.1u {vtop_cal*5.5/16}  17.11u {vtop_cal*6.5/16}
++   18.1u {vtop_cal*6.5/16}  18.11u {vtop_cal*7.5/16}
++   19.1u {vtop_cal*7.5/16}  19.11u {vtop_cal*8.5/16}
++   20.1u {vtop_cal*8.5/16}  20.11u {vtop_cal*9.5/16}
++   21.1u {vtop_cal*9.5/16}  21.11u {vtop_cal*10.5/16}
++   22.1u {vtop_cal*10.5/16}  22.11u {vtop_cal*11.5/16}
++   23.1u {vtop_cal*11.5/16}  23.11u {vtop_cal*12.5/16}
++   24.1u {vtop_cal*12.5/16}  24.11u {vtop_cal*13.5/16}
++   25.1u {vtop_cal*13.5/16}  25.11u {vtop_cal*14.5/16}
++   26.1u {vtop_cal*14.5/16}  26.11u 0
++   27.1u 0  27.11u {vtop_cal*15.5/16}
++   33.1u {vtop_cal*15.5/16}  33.11u {1.2*vtop_cal}
++   34.1u {1.2*vtop_cal}  34.11u {vtop_cal/2+vtop_cal*0.5/32}
++   35.1u {vtop_cal/2+vtop_cal*0.5/32}  35.11u {vtop_cal/2+vtop_cal*1.5/32}
++   36.1u {vtop_cal/2+vtop_cal*1.5/32}  36.11u {vtop_cal/2+vtop_cal*2.5/32}
++   37.1u {vtop_cal/2+vtop_cal*2.5/32}  37.11u {vtop_cal/2+vtop_cal*3.5/32}
++   38.1u {vtop_cal/2+vtop_cal*3.5/32}  38.11u {vtop_cal/2+vtop_cal*4.5/32}
++   39.1u {vtop_cal/2+vtop_cal*4.5/32}  39.11u {vtop_cal/2+vtop_cal*5.5/32}
++   40.1u {vtop_cal/2+vtop_cal*5.5/32}  40.11u {vtop_cal/2+vtop_cal*6.5/32}
++   41.1u {vtop_cal/2+vtop_cal*6.5/32}  41.11u {vtop_cal/2+vtop_cal*7.5/32}
++   42.1u {vtop_cal/2+vtop_cal*7.5/32}  42.11u {vtop_cal/2+vtop_cal*8.5/32}
++   43.1u {vtop_cal/2+vtop_cal*8.5/32}  43.11u {vtop_cal/2+vtop_cal*9.5/32}
++   44.1u {vtop_cal/2+vtop_cal*9.5/32}  44.11u {vtop_cal/2+vtop_cal*10.5/32}
++   45.1u {vtop_cal/2+vtop_cal*10.5/32}  45.11u {vtop_cal/2+vtop_cal*11.5/32}
++   46.1u {vtop_cal/2+vtop_cal*11.5/32}  46.11u {vtop_cal/2+vtop_cal*12.5/32}
++   47.1u {vtop_cal/2+vtop_cal*12.5/32}  47.11u {vtop_cal/2+vtop_cal*13.5/32}
++   48.1u {vtop_cal/2+vtop_cal*13.5/32}  48.11u {vtop_cal/2+vtop_cal*14.5/32}
++   49.1u {vtop_cal/2+vtop_cal*14.5/32}  49.11u 0
++   50.1u 0  50.11u {vtop_cal/2+vtop_cal*15.5/32}
 +   )
 rsource rail    vin 100k
 
@@ -104,20 +112,26 @@ echo "vtop_mv = $&vtop_mv"
 * ---- Centres -------------------------------------------------------------------
 alterparam vtop_cal = $vtop_measured
 reset
-tran 20n 49u
+tran 20n 53u
 echo "vtop $vtop_measured" > codes_plan.txt
+echo "outside 12.4e-6 0 15" >> codes_plan.txt
 let k = 0
-repeat 16
-  let when = 12.4e-6 + 1e-6 * k
+repeat 15
+  let when = 13.4e-6 + 1e-6 * k
   echo "step $&when 0 $&k" >> codes_plan.txt
   let k = k + 1
 end
+echo "outside 28.4e-6 0 0" >> codes_plan.txt
+echo "step 29.4e-6 0 15" >> codes_plan.txt
+echo "outside 35.4e-6 1 15" >> codes_plan.txt
 let k = 0
-repeat 16
-  let when = 33.4e-6 + 1e-6 * k
+repeat 15
+  let when = 36.4e-6 + 1e-6 * k
   echo "step $&when 1 $&k" >> codes_plan.txt
   let k = k + 1
 end
+echo "outside 51.4e-6 1 0" >> codes_plan.txt
+echo "step 52.4e-6 1 15" >> codes_plan.txt
 wrdata codes_wave.txt v(valid) v(range_q) v(code0) v(code1) v(code2) v(code3)
 .endc
 

@@ -51,6 +51,15 @@ def box_drift(temperature, values, low, high):
     return box / (mean * (high - low)) * 1e6, box
 
 
+# ---- Supply regulation ------------------------------------------------------
+
+def supply_slope(supply, values, low, high):
+    """|values(high) - values(low)| / (high - low) over a supply sweep."""
+    if high <= low:
+        raise MeasureError(f"the supply span {low} to {high} V is empty")
+    return abs(value_at(supply, values, high) - value_at(supply, values, low)) / (high - low)
+
+
 # ---- Loop gain --------------------------------------------------------------
 
 def complex_column(wave, name):

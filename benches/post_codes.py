@@ -10,21 +10,33 @@ from measure import (MeasureError, column, logic_level, read_plan, read_wave, re
                      value_at)
 
 
-def evaluate(wave, plan, vdd):
+def wrong_codes(wave, lines, vdd, what):
+    """Reads that are not valid or not the planned range and code, printed one a line."""
     time = wave["time"]
-    if "step" not in plan:
-        raise MeasureError("the plan has no 'step' line")
     errors = 0
-    for when, range_planned, code_planned in plan["step"]:
+    for values in lines:
+        if len(values) != 3:
+            raise MeasureError(f"a plan line of the {what} should hold a time, a range and a code")
+        when, range_planned, code_planned = values
         level = {name: logic_level(value_at(time, column(wave, f"v({name})"), when), vdd)
                  for name in ("valid", "range_q", "code0", "code1", "code2", "code3")}
         code = sum(level[f"code{k}"] << k for k in range(4))
         wrong = not level["valid"] or level["range_q"] != int(range_planned) or code != int(code_planned)
         errors += wrong
         if wrong:
-            print(f"at {when * 1e6:.2f} us: valid {level['valid']} range {level['range_q']} code {code}, "
+            print(f"{what} at {when * 1e6:.2f} us: valid {level['valid']} range {level['range_q']} code {code}, "
                   f"planned range {int(range_planned)} code {int(code_planned)}")
-    return {"code_errors": errors, "centres": len(plan["step"])}
+    return errors
+
+
+def evaluate(wave, plan, vdd):
+    for key in ("step", "outside"):
+        if key not in plan:
+            raise MeasureError(f"the plan has no '{key}' line")
+    centre_errors = wrong_codes(wave, plan["step"], vdd, "centre")
+    outside_errors = wrong_codes(wave, plan["outside"], vdd, "input outside the range")
+    return {"code_errors": centre_errors + outside_errors, "centres": len(plan["step"]),
+            "outside_steps": len(plan["outside"]), "outside_errors": outside_errors}
 
 
 def main():

@@ -15,8 +15,9 @@ xdut    vdd    0      vref   pg     pg     ibias  bg_core
 xstart  vdd    0      vref   pg     bg_startup
 
 * ------------------------------ loads ---------------------------------------
-xmbias  ibias  ibias  0      0    sky130_fd_pr__nfet_01v8 w=1  l=8 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmgate  0      vref   0      0    sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xmbias  ibias  ibias  ib1    0    sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmbias1 ib1    ib1    0      0    sky130_fd_pr__nfet_01v8 w=1   l=4 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xmgate  0      vref   0      0    sky130_fd_pr__nfet_01v8 w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
 set num_threads=1

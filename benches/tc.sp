@@ -32,6 +32,16 @@ set wr_vecnames
 dc temp 0 70 5
 echo "range 0 70" > tc_plan.txt
 wrdata tc_sweep.txt v(vref) v(vtop)
+
+* ------------------------------ corner point --------------------------------
+op
+wrdata tc_op.txt v(vref) v(vtop)
+
+* ------------------------------ supply sweep --------------------------------
+* At the corner's temperature, for the line of the ladder top
+dc vsup 1.62 1.98 0.01
+echo "line 1.62 1.98" >> tc_plan.txt
+wrdata tc_line.txt v(vref) v(vtop)
 .endc
 
 .end

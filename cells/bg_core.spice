@@ -185,10 +185,10 @@ xq2h    vss    vss    ne     sky130_fd_pr__pnp_05v5_W3p40L3p40
 * ---- OTA -------------------------------------------------------------------
 * Each input is two devices in series, which halves DIBL and doubles the area.
 * sigma(Vos) is 0.12 mV from the pair and 0.17 mV from the load, 0.21 mV in all.
-xm1a    amp    na     s1     vss   sky130_fd_pr__nfet_01v8  w=40  l=20  ad=11.6  as=11.6  pd=80.58  ps=80.58  $ pair, 20 nA, IC 0.01, gm/ID 23, 1600 um2 a side
-xm1b    s1     na     tail   vss   sky130_fd_pr__nfet_01v8  w=40  l=20  ad=11.6  as=11.6  pd=80.58  ps=80.58
-xm2a    mir    nb     s2     vss   sky130_fd_pr__nfet_01v8  w=40  l=20  ad=11.6  as=11.6  pd=80.58  ps=80.58
-xm2b    s2     nb     tail   vss   sky130_fd_pr__nfet_01v8  w=40  l=20  ad=11.6  as=11.6  pd=80.58  ps=80.58
+xm1a    amp    na     s1     vss   sky130_fd_pr__nfet_01v8  w=40  l=20  ad=11.6  as=11.6  pd=81.16  ps=81.16  $ pair, 20 nA, IC 0.01, gm/ID 23, 1600 um2 a side
+xm1b    s1     na     tail   vss   sky130_fd_pr__nfet_01v8  w=40  l=20  ad=11.6  as=11.6  pd=81.16  ps=81.16
+xm2a    mir    nb     s2     vss   sky130_fd_pr__nfet_01v8  w=40  l=20  ad=11.6  as=11.6  pd=81.16  ps=81.16
+xm2b    s2     nb     tail   vss   sky130_fd_pr__nfet_01v8  w=40  l=20  ad=11.6  as=11.6  pd=81.16  ps=81.16
 xm3a    amp    mir    vdd    vdd   sky130_fd_pr__pfet_01v8  w=20  l=20  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ load, three units, gm/ID 16, 1200 um2 a side
 xm3b    amp    mir    vdd    vdd   sky130_fd_pr__pfet_01v8  w=20  l=20  ad=5.8   as=5.8   pd=40.58  ps=40.58
 xm3c    amp    mir    vdd    vdd   sky130_fd_pr__pfet_01v8  w=20  l=20  ad=5.8   as=5.8   pd=40.58  ps=40.58
@@ -205,18 +205,8 @@ xmtb    tail   nbias  vss    vss   sky130_fd_pr__nfet_01v8  w=4   l=8   ad=1.16 
 xcc     pg     vdd    sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF, 60 deg at every corner
 
 * ---- vref decoupling -------------------------------------------------------
-* Holds vref while the buffer pair takes its gate charge at wake (about 3 fC),
-* so vref dips under 1 mV. The cap sits outside the loop's negative path.
-xcv     vref   vss    sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 2500 um2
-
-* ---- Wire load estimate ----------------------------------------------------
-cwna     na     vss   5f
-cwnb     nb     vss   5f
-cwnc     nc     vss   5f
-cwne     ne     vss   5f
-cwamp    amp    vss   5f
-cwmir    mir    vss   5f
-cwtail   tail   vss   5f
-cwnbias  nbias  vss   5f
+* Holds vref while the buffer pair takes its gate charge at wake, so vref dips
+* under 1 mV. The cap sits outside the loop's negative path.
+xcv     vref   vss    sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8.2 pF, 4096 um2
 
 .ends bg_core

@@ -9,25 +9,33 @@ xmenp  enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.2
 xmenn  enb   en    vss   vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- Bias diode ----
-* ibias runs into this one diode whether awake or asleep, so the core's ibias
-* leg never moves and the line is biased at wake. Only 28 um2 of gate hangs on
-* it, because every mirror gate here is charged through 0.5 uS at wake.
-xmd    ibias ibias vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=8    ad=0.29 as=0.29 pd=2.58 ps=2.58       ; IC 0.15 at 20 nA
+* ibias runs into this diode stack whether awake or asleep, so the core's ibias
+* leg never moves and the line is biased at wake. ib1 carries 36 um2 of gate
+* and ibias 3 um2, because every mirror gate here is charged through 0.5 uS at
+* wake.
+xmd    ib1   ib1   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58       ; unit
+xmdc   ibias ibias ib1   vss  sky130_fd_pr__nfet_01v8      w=0.5   l=2    ad=0.145 as=0.145 pd=1.58 ps=1.58     ; cascode bias, same current density as xmac
 
 * ---- Start mirror, 160 nA ----
-* L=4 units give 1.58 times the L=8 diode, within 5 % at every corner (simulated)
-xma0   ma    ibias vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma1   ma    ibias vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma2   ma    ibias vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma3   ma    ibias vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma4   ma    ibias vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Eight copies of the diode unit. Units of another length than the diode made
+* the ratio rise 10 % from 0 to 70 C, and the cascode holds ns near ib1, which
+* the supply otherwise moved through DIBL by 3 % over 1.62 to 1.98 V.
+xma0   ns    ib1   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58       ; 3 x 3 with xmd in the centre
+xma1   ns    ib1   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma2   ns    ib1   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma3   ns    ib1   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma4   ns    ib1   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma5   ns    ib1   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma6   ns    ib1   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma7   ns    ib1   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmac   ma    ibias ns    vss  sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58       ; cascode
 xmas   pa    en    ma    vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58       ; switch
-xmpa   pa    pa    vdd   vdd  sky130_fd_pr__pfet_01v8      w=4     l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58       ; IC 0.24, small so that 160 nA charges it in 0.2 us
+xmpa   pa    pa    vdd   vdd  sky130_fd_pr__pfet_01v8      w=4     l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58       ; L=2 halves the copies' pull from the supply, still small for a fast wake
 xmpb   pa    en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; park at vdd
 
 * ---- vbn line, 320 nA ----
-xmn0   vbn   pa    vdd   vdd  sky130_fd_pr__pfet_01v8      w=4     l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58       ; 1:2, sigma 7 % on the ratio
-xmn1   vbn   pa    vdd   vdd  sky130_fd_pr__pfet_01v8      w=4     l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn0   vbn   pa    vdd   vdd  sky130_fd_pr__pfet_01v8      w=4     l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58       ; 1:2, sigma 5 % on the ratio
+xmn1   vbn   pa    vdd   vdd  sky130_fd_pr__pfet_01v8      w=4     l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbn   vbn   vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58       ; diode of the comp_n tails
 xmpn   vbn   enb   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; park at vss
 
@@ -36,9 +44,11 @@ xmsk   vbp   vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.5
 xmbp   vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8      w=4     l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58       ; diode of the comp_p tails
 xmpp   vbp   en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; park at vdd
 
-* ---- Tail, 2.5 uA ----
-* Eight copies of the vbn diode. Their gates start at vss, so they turn on
-* already saturated and put no charge back on the line.
+* ---- Tail, 5.1 uA ----
+* Sixteen copies of the vbn diode, in four quads. Their gates start at vss, so
+* they turn on already saturated and put no charge back on the line. The tail
+* is twice the first cut's to halve the ladder's share of it, and so the drop
+* of vtop below vin and its drift.
 xmt0   tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt1   tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt2   tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -47,20 +57,46 @@ xmt4   tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.5
 xmt5   tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt6   tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt7   tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt8   tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt9   tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt10  tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt11  tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt12  tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt13  tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt14  tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt15  tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Buffer ----
-* The pair is kept small on purpose. Its gate charge grows by about 0.8 fC per
-* um2 as the tail falls from 0.9 V asleep to 0.55 V awake, and all of it is
-* taken from vref at wake and handed back at sleep.
-xm1    x     vin   tail  vss  sky130_fd_pr__nfet_01v8      w=4     l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58       ; IC 0.3 at 1.28 uA, gm/ID 21, 4 um2, sigma 2.4 mV a pair
-xm2    vout  fb    tail  vss  sky130_fd_pr__nfet_01v8      w=4     l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3    x     x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58     ; IC 10, gm/ID 7.5, adds 0.87 mV to the offset
-xm4    vout  x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The pair keeps the first cut's 4 um2 a side, because its gate charge is taken
+* from vref at wake. The short channel is harmless under the cascode, and
+* W/L = 16 keeps it in weak inversion at twice the current. The load is long
+* because M4's drain follows the supply while M3's does not, and the change of
+* its current is the larger part of vtop's line. W/L = 3 keeps x at 0.86 V at
+* ss, 1.62 V, 0 C, above the cascode's floor.
+xm1    d1    vin   tail  vss  sky130_fd_pr__nfet_01v8      w=8     l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58     ; gm/ID 22 at 2.6 uA, 4 um2
+xm2    d2    fb    tail  vss  sky130_fd_pr__nfet_01v8      w=8     l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3    x     x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=30    l=10   ad=8.70 as=8.70 pd=60.58 ps=60.58
+xm4    vout  x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=30    l=10   ad=8.70 as=8.70 pd=60.58 ps=60.58
 xmpx   x     en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; mirror off asleep
 xmpo   vout  enb   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; vout low asleep
 
+* ---- Pair cascode ----
+* Holds both pair drains 0.2 V above the tail, so x no longer reaches the pair
+* through DIBL as the supply moves. vcas is the tail plus the Vgs of a narrow
+* standard-Vt diode, and the LVT cascode's lower Vgs leaves the pair its
+* headroom at every corner. Asleep vcas is parked at vdd for a fast wake, and
+* xmcw opens the diode. Without it the parked vcas pulled the tail up to
+* 1.26 V asleep, and vref dipped 0.14 mV more at wake.
+xm1c   x     vcas  d1    vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=1    ad=4.64 as=4.64 pd=32.58 ps=32.58     ; Vds 0.14 V at ss, 1.62 V, 0 C
+xm2c   vout  vcas  d2    vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=1    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmcd   vcas  vcas  cs    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=8    ad=0.12 as=0.12 pd=1.42 ps=1.42       ; level shift, 80 to 100 nA
+xmcw   cs    en    tail  vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; open asleep
+xmcs   vcas  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58       ; from the vbp line
+xmcp   vcas  en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; park at vdd
+
 * ---- Wire load estimate ----
 cwx    x     vss   5f
+cwc    vcas  vss   3f
 cwt    tail  vss   3f
 cwf    fb    vss   2f
 cwp    vbp   vss   10f

@@ -575,7 +575,7 @@ class Spines:
 
 # ---- bg_core ------------------------------------------------------------------
 def bg_core(lib):
-    XCV_W, XCV_L = 50.0, 50.0      # xcv, vref decoupling, cap_mim_m3_1
+    XCV_W, XCV_L = 64.0, 64.0      # xcv, vref decoupling, cap_mim_m3_1
     XCC_W, XCC_L = 80.0, 80.0      # xcc, compensation
     cell = lib.new_cell("bg_core")
     pfet, nfet = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8"

@@ -7,7 +7,7 @@ import os
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SPEC = importlib.util.spec_from_file_location("table", os.path.join(ROOT, "signoff/crossings/table.py"))
+SPEC = importlib.util.spec_from_file_location("table", os.path.join(ROOT, "signoff/outside/table.py"))
 table = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(table)
 

@@ -7,8 +7,8 @@ import math
 import pytest
 
 from measure import MeasureError
-from measure_analog import (box_drift, plan_line, read_point, settling_time, tian_loop_gain, unity_crossing,
-                            unwrapped_phase)
+from measure_analog import (box_drift, plan_line, read_point, settling_time, supply_slope, tian_loop_gain,
+                            unity_crossing, unwrapped_phase)
 
 
 def log_grid(start, stop, per_decade):
@@ -65,6 +65,30 @@ def test_box_drift_refuses_a_short_sweep_or_empty_range():
         box_drift(temperature, [1.0, 1.0, 1.0], 0, 70)
     with pytest.raises(MeasureError):
         box_drift(temperature, [1.0, 1.0, 1.0], 30, 30)
+
+
+# ---- Supply slope -------------------------------------------------------------
+
+@pytest.mark.parametrize("slope", [12e-3, -12e-3])
+def test_supply_slope_of_a_line_in_either_sign(slope):
+    supply = [1.62 + 0.01 * k for k in range(37)]
+    values = [1.2 + slope * (v - 1.8) for v in supply]
+    assert supply_slope(supply, values, 1.62, 1.98) == pytest.approx(12e-3)
+
+
+def test_supply_slope_takes_the_ends_of_its_span_only():
+    supply = [1.6, 1.62, 1.8, 1.98, 2.0]
+    assert supply_slope(supply, [1.0, 1.2, 1.5, 1.218, 0.0], 1.62, 1.98) == pytest.approx(0.05)
+    assert supply_slope(supply, [1.0, 1.2, 1.5, 1.218, 0.0], 1.62, 1.8) == pytest.approx(0.3 / 0.18)
+
+
+def test_supply_slope_refuses_a_span_past_the_sweep_or_reversed():
+    supply = [1.62 + 0.01 * k for k in range(37)]
+    values = [1.2] * len(supply)
+    with pytest.raises(MeasureError):
+        supply_slope(supply, values, 1.6, 1.98)
+    with pytest.raises(MeasureError):
+        supply_slope(supply, values, 1.98, 1.62)
 
 
 # ---- Loop gain ---------------------------------------------------------------

@@ -100,14 +100,48 @@ def test_line_regulation_refuses_a_span_past_the_sweep():
 
 # ---- tc ----------------------------------------------------------------------
 
+TC_PLAN = {"range": [[0, 70]], "line": [[1.62, 1.98]]}
+TC_POINT = {"vdd": 1.8, "v(vref)": 1.24, "v(vtop)": 1.215}
+
+
+def tc_line(slope):
+    supply = [1.62 + 0.01 * k for k in range(37)]
+    return {"time": supply, "v(vref)": [1.24] * len(supply), "v(vtop)": [1.215 + slope * (v - 1.8) for v in supply]}
+
+
 def test_tc_figures_of_a_parabola_and_a_slope():
     temperature = [5.0 * k for k in range(15)]
     sweep = {"time": temperature, "v(vref)": [1.24 - 1e-6 * (t - 35) ** 2 for t in temperature],
              "v(vtop)": [1.2 + 5e-5 * t for t in temperature]}
-    results = post_tc.evaluate(sweep, {"range": [[0, 70]]})
+    results = post_tc.evaluate(sweep, TC_PLAN, TC_POINT, tc_line(4e-3))
     assert results["box_mv"] == pytest.approx(1.225)
     assert results["tc_ppm"] == pytest.approx(1.225e-3 / ((1.24 - 1e-6 * 35 ** 2 / 3) * 70) * 1e6, rel=1e-4)
     assert results["vtop_box_mv"] == pytest.approx(3.5)
+    assert results["vtop_tc_ppm"] == pytest.approx(3.5e-3 / (1.20175 * 70) * 1e6, rel=1e-6)
+    assert results["vtop_line_mv_per_v"] == pytest.approx(4.0)
+    assert results["vref_mv"] == pytest.approx(1240)
+    assert results["vtop_mv"] == pytest.approx(1215)
+
+
+@pytest.mark.parametrize("slope", [2e-3, -2e-3])
+def test_tc_vtop_line_in_either_sign(slope):
+    temperature = [5.0 * k for k in range(15)]
+    sweep = {"time": temperature, "v(vref)": [1.24] * 15, "v(vtop)": [1.215] * 15}
+    results = post_tc.evaluate(sweep, TC_PLAN, TC_POINT, tc_line(slope))
+    assert results["vtop_line_mv_per_v"] == pytest.approx(2.0)
+    assert results["vtop_tc_ppm"] == 0
+
+
+def test_tc_refuses_a_short_supply_sweep_or_a_point_without_vtop():
+    temperature = [5.0 * k for k in range(15)]
+    sweep = {"time": temperature, "v(vref)": [1.24] * 15, "v(vtop)": [1.215] * 15}
+    short = {name: values[:30] for name, values in tc_line(2e-3).items()}
+    with pytest.raises(MeasureError):
+        post_tc.evaluate(sweep, TC_PLAN, TC_POINT, short)
+    with pytest.raises(MeasureError):
+        post_tc.evaluate(sweep, TC_PLAN, {"vdd": 1.8, "v(vref)": 1.24}, tc_line(2e-3))
+    with pytest.raises(MeasureError):
+        post_tc.evaluate(sweep, {"range": [[0, 70]]}, TC_POINT, tc_line(2e-3))
 
 
 # ---- loop --------------------------------------------------------------------
@@ -325,7 +359,9 @@ def good_files():
                       "vref_plan.txt": {"line": [[1.62, 1.98]]}},
         "post_tc": {"tc_sweep.txt": ({"time": [0.0, 35.0, 70.0], "v(vref)": [1.24, 1.241, 1.24],
                                       "v(vtop)": [1.2, 1.2, 1.2]}, "temp-sweep"),
-                    "tc_plan.txt": {"range": [[0, 70]]}},
+                    "tc_plan.txt": TC_PLAN,
+                    "tc_op.txt": " vdd v(vref) v(vtop)\n 1.8 1.24 1.215\n",
+                    "tc_line.txt": (tc_line(2e-3), "v-sweep")},
         "post_loop": {"loop_ac.txt": (core_loop_wave(two_pole(frequency), frequency), "frequency")},
         "post_startup": {"startup_wave.txt": (startup_wave(1.24), "time"), "startup_plan.txt": startup_plan()},
         "post_buffer": {"buffer_wake.txt": (buffer_wake_wave(0.2 * US, 0.2 * US), "time"),
@@ -337,7 +373,8 @@ def good_files():
     }
 
 
-FIGURES = {"post_vref": ["line_mv_per_v"], "post_tc": ["tc_ppm", "box_mv", "vtop_box_mv"],
+FIGURES = {"post_vref": ["line_mv_per_v"], "post_tc": ["tc_ppm", "box_mv", "vtop_tc_ppm", "vtop_box_mv", "vtop_line_mv_per_v", "vref_mv",
+                       "vtop_mv"],
            "post_loop": ["phase_margin_deg", "unity_hz", "dc_gain_db"], "post_startup": ["final_mv", "settle_us"],
            "post_buffer": ["settle_us", "vtop_offset_mv", "dc_gain_db", "phase_margin_deg", "unity_mhz"],
            "post_latch": ["latch_errors", "offset_p_mv", "t_decide_p_ns", "offset_n_mv", "t_decide_n_ns"]}

@@ -45,3 +45,24 @@ then resolved 38 mV and 15 mV below and 5 mV and 30 mV above correctly at ff, 70
 ss, 0 C with 300 nA. The latch bench still reads no error at tt, ss_cold and ff_hot. The preamplifier gain falls
 from about 7.5 to 5.6. In the latch bench with 30 mismatch samples at tt, the comp_p offset sigma rose from 2.84
 to 3.14 mV (comp_n read 2.17 mV in the same run), still under the 4 mV budget.
+
+5 comp_p offset sigma at its budget at ff, 70 C
+-----------------------------------------------
+
+The offset testbench searches the thresholds of 16 comp_p and 16 comp_n, each its own mismatch draw on its own
+100 kOhm source, by successive approximation to 1 mV on fine-range taps. With two mismatch samples at each corner on
+the schematic, the comp_p sigma read as follows.
+
+======== ========== ==========
+Corner   Sample 1   Sample 2
+======== ========== ==========
+tt       3.73 mV    2.49 mV
+ss_cold  3.51 mV    2.33 mV
+ff_hot   4.01 mV    2.56 mV
+======== ========== ==========
+
+The comp_n sigma read 2.05 to 2.26 mV in the same runs. Pooled over the 32 draws of a corner, the comp_p sigma is
+3.2 mV at tt and 3.4 mV at ff_hot, inside the 4 mV budget, but a sigma taken from 16 draws scatters by about 18 %
+(one standard deviation). The first sample (seed 1) holds two comp_p near 7.5 mV from their taps and crosses the
+budget at ff_hot. No fix has been made. The row needs either a larger comp_p pair, whose gate load counts in the
+ladder settling, or a sigma judged on more draws.
