@@ -9,7 +9,7 @@ VENV    := build/venv
 GDS     := build/gds
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all logic venv layout plots tables demo crossings terms test unit signoff pending clean
+.PHONY: all logic venv layout plots tables demo crossings terms codes5 test unit signoff pending clean
 
 all: logic layout
 
@@ -48,18 +48,32 @@ demo: logic
 	signoff sim signoff/backuprailgauge.toml whole --corner tt --samples 0
 
 # ---- crossings (outside CI) ---------------------------------------------------
-# Each block's shortest bench at every corner of signoff/outside/crossings.toml,
-# one bench at a time. A bench that fails a row is recorded, not stopped on.
-CROSSING_BENCHES := vref tc loop buffer startup latch offset kick codes
+# Each block's shortest bench at the crossing corners of
+# signoff/outside/crossings.toml, one bench at a time. The skewed corners serve
+# the comparator benches alone, and offset draws its two mismatch samples. A
+# bench that fails a row is recorded, not stopped on.
+CROSS_SUPPLY  := x_ss_cold_hv,x_ff_hot_lv,x_ss_cold_rclow,x_ff_hot_rchigh
+CROSS_SKEW    := x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot
+CROSS_BLOCKS  := vref tc loop buffer startup
+CROSS_BANK    := latch offset kick codes
 
 crossings: logic layout
 	mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
-	    echo "== signoff sim signoff/outside/crossings.toml $$bench --samples 0"; \
-	    signoff sim signoff/outside/crossings.toml $$bench --samples 0 > build/crossings/$$bench.log 2>&1; \
+	@for bench in $(CROSS_BLOCKS) $(CROSS_BANK); do \
+	    corners=$(CROSS_SUPPLY); \
+	    samples=0; \
+	    case " $(CROSS_BANK) " in *" $$bench "*) corners=$(CROSS_SUPPLY),$(CROSS_SKEW);; esac; \
+	    case $$bench in offset) samples=2;; esac; \
+	    echo "== signoff sim signoff/outside/crossings.toml $$bench --corner $$corners --samples $$samples"; \
+	    signoff sim signoff/outside/crossings.toml $$bench --corner $$corners --samples $$samples \
+	        > build/crossings/$$bench.log 2>&1; \
 	    echo "exit status $$?" >> build/crossings/$$bench.log; \
 	done
 	$(PYTHON) signoff/outside/table.py build/crossings
+
+# Code centres with the whole bank under mismatch, five samples at typical
+codes5: logic layout
+	signoff sim signoff/backuprailgauge.toml codes --corner tt --samples 5
 
 # Drift terms of the ladder top (tail, ladder current, pair gm) on the schematic
 terms: logic layout
@@ -71,8 +85,20 @@ test: unit signoff pending
 unit: logic layout
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration side by side, each log printed whole once all have ended
 signoff: logic layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	mkdir -p build/runs
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status ) & \
+	done; wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/runs/$$name.log; \
+	    [ "$$(cat build/runs/$$name.status)" = 0 ] || failed=1; \
+	done; \
+	exit $$failed
 
 pending:
 	@echo "== signoff/pending"

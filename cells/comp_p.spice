@@ -9,12 +9,12 @@ xtail  ptail   vbias   vdd     vdd  sky130_fd_pr__pfet_01v8      w=4   l=2    ad
 
 * Pair bodies are tied to vdd. The body effect lifts the sources at the lowest
 * taps, which keeps the pair saturated down to 0.075 V.
-xinv1  pre_vin vin     ptail   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5   l=2    ad=1.45  as=1.45  pd=10.58 ps=10.58  $ 3 x 10 um2, sigma 2.8 mV pair, IC 0.2, gm/ID 18
-xinv2  pre_vin vin     ptail   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5   l=2    ad=1.45  as=1.45  pd=10.58 ps=10.58
-xinv3  pre_vin vin     ptail   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5   l=2    ad=1.45  as=1.45  pd=10.58 ps=10.58
-xinr1  pre_ref vtap    ptail   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5   l=2    ad=1.45  as=1.45  pd=10.58 ps=10.58
-xinr2  pre_ref vtap    ptail   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5   l=2    ad=1.45  as=1.45  pd=10.58 ps=10.58
-xinr3  pre_ref vtap    ptail   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5   l=2    ad=1.45  as=1.45  pd=10.58 ps=10.58
+xinv1  pre_vin vin     ptail   vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=2    ad=2.90  as=2.90  pd=20.58 ps=20.58  $ 3 x 20 um2, sigma 2.0 mV pair, IC 0.1
+xinv2  pre_vin vin     ptail   vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=2    ad=2.90  as=2.90  pd=20.58 ps=20.58
+xinv3  pre_vin vin     ptail   vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=2    ad=2.90  as=2.90  pd=20.58 ps=20.58
+xinr1  pre_ref vtap    ptail   vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=2    ad=2.90  as=2.90  pd=20.58 ps=20.58
+xinr2  pre_ref vtap    ptail   vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=2    ad=2.90  as=2.90  pd=20.58 ps=20.58
+xinr3  pre_ref vtap    ptail   vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=2    ad=2.90  as=2.90  pd=20.58 ps=20.58
 
 * Loads in three segments a side, so that the poly capacitance is spread
 xlv1   pre_vin lv1     vss          sky130_fd_pr__res_high_po_0p35 l=725   $ 2.2 MOhm a side, 0.33 V at 150 nA, gain 5.6

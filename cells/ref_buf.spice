@@ -73,10 +73,10 @@ xmt15  tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.5
 * because M4's drain follows the supply while M3's does not, and the change of
 * its current is the larger part of vtop's line. W/L = 3 keeps x at 0.86 V at
 * ss, 1.62 V, 0 C, above the cascode's floor.
-xm1    d1    vin   tail  vss  sky130_fd_pr__nfet_01v8      w=8     l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58     ; gm/ID 22 at 2.6 uA, 4 um2
-xm2    d2    fb    tail  vss  sky130_fd_pr__nfet_01v8      w=8     l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3    x     x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=30    l=10   ad=8.70 as=8.70 pd=60.58 ps=60.58
-xm4    vout  x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=30    l=10   ad=8.70 as=8.70 pd=60.58 ps=60.58
+xm1    d1    vin   tail  vss  sky130_fd_pr__nfet_01v8      w=8     l=0.5  ad=2.32 as=2.32 pd=17.16 ps=17.16     ; gm/ID 22 at 2.6 uA, 4 um2
+xm2    d2    fb    tail  vss  sky130_fd_pr__nfet_01v8      w=8     l=0.5  ad=2.32 as=2.32 pd=17.16 ps=17.16
+xm3    x     x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=30    l=10   ad=8.70 as=8.70 pd=61.16 ps=61.16
+xm4    vout  x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=30    l=10   ad=8.70 as=8.70 pd=61.16 ps=61.16
 xmpx   x     en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; mirror off asleep
 xmpo   vout  enb   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; vout low asleep
 
@@ -87,20 +87,11 @@ xmpo   vout  enb   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.2
 * headroom at every corner. Asleep vcas is parked at vdd for a fast wake, and
 * xmcw opens the diode. Without it the parked vcas pulled the tail up to
 * 1.26 V asleep, and vref dipped 0.14 mV more at wake.
-xm1c   x     vcas  d1    vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=1    ad=4.64 as=4.64 pd=32.58 ps=32.58     ; Vds 0.14 V at ss, 1.62 V, 0 C
-xm2c   vout  vcas  d2    vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=1    ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmcd   vcas  vcas  cs    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=8    ad=0.12 as=0.12 pd=1.42 ps=1.42       ; level shift, 80 to 100 nA
+xm1c   x     vcas  d1    vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=1    ad=4.64 as=4.64 pd=33.16 ps=33.16     ; Vds 0.14 V at ss, 1.62 V, 0 C
+xm2c   vout  vcas  d2    vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=1    ad=4.64 as=4.64 pd=33.16 ps=33.16
+xmcd   vcas  vcas  cs    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; level shift, 80 to 100 nA
 xmcw   cs    en    tail  vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; open asleep
 xmcs   vcas  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58       ; from the vbp line
 xmcp   vcas  en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; park at vdd
-
-* ---- Wire load estimate ----
-cwx    x     vss   5f
-cwc    vcas  vss   3f
-cwt    tail  vss   3f
-cwf    fb    vss   2f
-cwp    vbp   vss   10f
-cwn    vbn   vss   10f
-cwa    pa    vss   3f
 
 .ends ref_buf

@@ -102,3 +102,103 @@ its fix and the test or run that now covers it. A case that no run covers yet sa
        controller waits for the rising edge of valid after en.
      - logic bench checks valid low at cycle 0 in every conversion, and that no valid code disagrees with
        range_q. whole bench reads each code on the rising edge of valid.
+
+2 Review of the first cut
+=========================
+
+The first cut was read as netlists, decks and waveforms and run once more from a clean clone, with the short
+benches at six crossing corners. The findings and the tests or runs that now cover them are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - loop.sp and buffer.sp opened their loops by altering devices inside bg_core and ref_buf by name, which an
+       extracted netlist renumbers.
+     - Blocks both stability rows after layout
+     - bg_core has an OTA output port ``amp`` that the level above joins to ``pg``, and ref_buf a feedback input
+       ``fb`` that the top level ties to the ladder top as a Kelvin sense. The Tian probe sits between the two
+       ports.
+     - loop and buffer benches on the extracted cells at every corner (@@LOOP@@).
+   * - R15
+     - The ladder top drifted five times more than vref (43.5 to 53.1 ppm/C) and moved 12 mV/V with the supply,
+       from the buffer's closed-loop output resistance against the ladder and from M1's drain following vdd.
+     - Degrades full-scale accuracy
+     - NMOS-input buffer with an LVT cascode that holds both pair drains at one voltage, a 5.1 uA tail of
+       sixteen W=2 L=2 units, a W=30 L=10 LVT load, start mirror units equal to the bias diode with a
+       cascode, and xcv grown to 8.2 pF for the pair's wake charge.
+     - tc prints ``vtop_tc_ppm`` and ``vtop_line_mv_per_v`` at every corner as the project's stretch rows
+       (@@VTOP@@). The line stays above its 2 mV/V aim after four recorded attempts.
+   * - R16
+     - Every strobe kicks the shared input through the 100 kOhm source, and a comparator near its threshold
+       decides while fourteen others kick.
+     - Degrades transition accuracy
+     - None needed. The threshold of one comparator of each type in the bank moved by 1 mV at most against the
+       same comparator alone, below a tenth of a fine LSB (3.75 mV).
+     - kick bench at tt, ss_cold and ff_hot, run by hand and in the crossing record. No row holds the shift
+       until the model takes it as a parameter.
+   * - R17
+     - The comparators' ``vref`` pin is a ladder tap and their ``en`` pin a bias line.
+     - Degrades readability
+     - Renamed ``vtap`` and ``vbias``.
+     - netlist tests check every cell's ports.
+   * - R18
+     - No bench drove vin outside 0 to vtop, although the harvester's divider can exceed the range.
+     - Leaves a normal input untested
+     - The codes bench steps vin to 1.2 vtop and to 0 V in both ranges, each followed by a centre.
+     - codes prints ``outside_errors`` and counts them in ``code_errors`` at every corner and under mismatch.
+
+3 Review of the changed plan
+============================
+
+The port changes, the remedies for R15 and the plan for the drawn core, the model, the flow and the datasheet
+were read against the first cut's decks and measured run times. The findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The added offset, mismatch, kickback, layout and model runs would bring CI to about 400 CPU-minutes,
+       past the 120-minute limit on 2 cores.
+     - Blocks CI on 2 cores
+     - Offsets from one deck of 16 instances of each type, each threshold searched to 1 mV in six strobes, two mismatch samples of
+       codes in CI and five outside it, the analog configurations side by side, codes and whole at 25 minutes.
+     - wall and CPU minutes of each ``.ci/run`` (@@CI@@).
+   * - R20
+     - startup_sense_open patched only the schematic of bg_startup, which the benches no longer simulate once
+       it is drawn.
+     - Blocks the faults check
+     - The fault patches layout/core.py as well, and its build remakes the GDS.
+     - faults check of the converter's configuration, which must see spec:startup fail.
+   * - R21
+     - Decks instantiated project cells without including them, so a one-cell configuration stopped on unknown
+       subcircuits.
+     - Blocks the analog configurations
+     - Every deck includes the schematic of every project cell it instantiates.
+     - ``signoff run`` of signoff/bg_core.toml, bg_startup.toml and ref_buf.toml in CI.
+   * - R22
+     - The routes first given for R15 could not reach 20 ppm/C, because the tail already follows Vt/R3 and a
+       cancelling mirror ratio works at one temperature only.
+     - Degrades full-scale accuracy
+     - The second-order terms were printed first (benches/buffer_terms.sp, ``make terms``) and mended at their
+       cause, as for R15.
+     - as R15, with whole's ``vref_excursion_mv`` and ``i_avg_ua``.
+   * - R23
+     - With comparator sigma near 4 mV, a model that fits only sigmas cannot see a systematic slip below about
+       0.22 LSB.
+     - Blocks the model's fault
+     - The model will fit every tap fraction and each type's mean offset and sigma.
+     - Not covered yet. The model and its fault are not built, and stand in signoff/pending.

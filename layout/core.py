@@ -111,6 +111,7 @@ def label(cell, layer, text, x, y):
 # ---- Devices ------------------------------------------------------------------
 SD = 0.29          # source and drain length, as in the kit's PCell
 GATE_GAP = 0.35    # gate contact to diffusion
+HEAD = 0.33        # narrowest gate contact head
 RES_SLOT = 2.0     # poly resistor contact, licon.1c
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 PNP_SIZE = 6.7
@@ -136,11 +137,17 @@ def mos(cell, x, y, w, l, model):
     gx0, gx1 = x + SD, x + SD + l
     cy0, cy1 = y + w + GATE_GAP, y + w + GATE_GAP + 0.17
     rect(cell, "poly", gx0, y - 0.13, gx1, cy1 + 0.08)
-    cuts(cell, "licon", (gx0 + 0.05, cy0, gx1 - 0.05, cy1), 0.17, 0.17)
-    rect(cell, "npc", gx0 - 0.1, cy0 - 0.1, gx1 + 0.1, cy1 + 0.1)
-    li = rect(cell, "li", gx0, cy0 - 0.08, gx1, cy1 + 0.08)
+
+    # a gate shorter than its contact gets a wider head
+    hx0, hx1 = gx0, gx1
+    if l < HEAD:
+        hx0, hx1 = gx0 + l / 2 - HEAD / 2, gx0 + l / 2 + HEAD / 2
+        rect(cell, "poly", hx0, cy0 - 0.08, hx1, cy1 + 0.08)
+    cuts(cell, "licon", (hx0 + 0.05, cy0, hx1 - 0.05, cy1), 0.17, 0.17)
+    rect(cell, "npc", hx0 - 0.1, cy0 - 0.1, hx1 + 0.1, cy1 + 0.1)
+    li = rect(cell, "li", hx0, cy0 - 0.08, hx1, cy1 + 0.08)
     cuts(cell, "mcon", (li[0] + 0.04, li[1], li[2] - 0.04, li[3]), 0.17, 0.19)
-    g = rect(cell, "m1", gx0, cy0 - 0.075, gx1, cy1 + 0.075)
+    g = rect(cell, "m1", hx0, cy0 - 0.075, hx1, cy1 + 0.075)
     s = contact_column(cell, x, x + SD - 0.005, y, y + w)
     d = contact_column(cell, x1 - SD + 0.005, x1, y, y + w)
     rect(cell, "psdm" if pmos else "nsdm", *grow(diff, 0.125))
@@ -657,7 +664,224 @@ def bg_core(lib):
     return cell
 
 
-CELLS = {"bg_startup": bg_startup, "bg_core": bg_core}
+# ---- ref_buf ------------------------------------------------------------------
+ROW_GAP = 1.5
+
+
+def row_width(slots):
+    return sum(SD + slot[4] + SD + ROW_PITCH for slot in slots) - ROW_PITCH
+
+
+def bus_row(cell, x0, bottom, slots, model, reach=0.0):
+    """Fingers of any size on one baseline; slots are (drain, gate, source, w, l),
+    with the finger's own model after them where it is not the row's.
+
+    Sources and drains on the well's supply drop to the tap on li, the others to
+    met2 buses below the fingers, and gates rise to met2 buses above them.
+    Returns the buses as net -> list of (layer, y, x0, x1, drawn) and the row's
+    box; a strap may land up to x1 = reach, beyond the bus as drawn."""
+    pmos = "pfet" in model
+    supply, well = ("vdd", "n") if pmos else ("vss", "p")
+    strip_nets, gate_nets = [], []
+    for drain, gate, source, w, l, *_ in slots:
+        for net in (source, drain):
+            if net != supply and net not in strip_nets:
+                strip_nets.append(net)
+        if gate not in (drain, source) and gate not in gate_nets:
+            gate_nets.append(gate)
+
+    # baseline above the tap and the drain and source buses
+    tap_top = bottom + 0.3 + 0.41
+    y0 = tap_top + (0.6 + BUS_PITCH * (len(strip_nets) - 1) + 0.6 if strip_nets else 0.79)
+    bus_y = {net: y0 - 0.6 - BUS_PITCH * j for j, net in enumerate(strip_nets)}
+
+    devices, starts, x = [], [], x0
+    for drain, gate, source, w, l, *own in slots:
+        devices.append(mos(cell, x, y0, w, l, (own or [model])[0]))
+        starts.append(x)
+        x += SD + l + SD + ROW_PITCH
+    x1 = x - ROW_PITCH
+    w_max = max(slot[3] for slot in slots)
+    gate_top = max(device["g"][3] for device in devices)
+    gate_y = {net: gate_top + 0.6 + BUS_PITCH * j for j, net in enumerate(gate_nets)}
+    top = (max(gate_y.values()) if gate_y else gate_top) + 0.6
+
+    # li runs past both ends of every contact column for its enclosure of the
+    # licon (li.5), which a short column's centred cuts do not leave
+    for device, (drain, gate, source, w, l, *_) in zip(devices, slots):
+        for key, net in (("s", source), ("d", drain)):
+            cx = center(device[key])[0]
+            rect(cell, "li", cx - 0.085, y0 + w - 0.1, cx + 0.085, y0 + w + 0.06)
+            if net == supply:
+                rect(cell, "li", cx - 0.085, tap_top - 0.1, cx + 0.085, y0 + 0.1)
+            else:
+                rect(cell, "li", cx - 0.085, bus_y[net], cx + 0.085, y0 + 0.1)
+                via(cell, cx, bus_y[net], "li", "m2")
+        g = device["g"]
+        if gate == source:
+            strip = device["s"]
+            rect(cell, "m1", strip[0], strip[1], strip[2], g[3])
+            rect(cell, "m1", strip[0], g[1], g[2], g[3])
+        if gate == drain:
+            strip = device["d"]
+            rect(cell, "m1", strip[0], strip[1], strip[2], g[3])
+            rect(cell, "m1", g[0], g[1], strip[2], g[3])
+        if gate not in (drain, source):
+            gx = center(g)[0]
+            rect(cell, "m1", gx - 0.145, g[1], gx + 0.145, gate_y[gate])
+            via(cell, gx, gate_y[gate], "m1", "m2")
+
+    end = max(x1, reach)
+    buses = {}
+    for net, y in list(bus_y.items()) + list(gate_y.items()):
+        hwire(cell, "m2", x0, x1, y, PAD["m2"])
+        buses.setdefault(net, []).append(("m2", y, x0, end, x1))
+
+    # taps below, and above where a finger reaches past the latch-up distance
+    taps = [tap(cell, x0, tap_top - 0.41, x1, tap_top, well)]
+    if y0 + w_max - tap_top > 14.0:
+        taps.append(tap(cell, x0, top, x1, top + 0.41, well))
+        top += 0.41
+    for box in taps:
+        buses.setdefault(supply, []).append(("m1", center(box)[1], x0, end, box[2]))
+
+    rect(cell, "psdm" if pmos else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + w_max + 0.125)
+
+    # one LVT marker over each run of LVT fingers
+    run = []
+    for k, slot in enumerate(slots + [("", "", "", 0, 0, "")]):
+        if (slot[5:] or [model])[0].endswith("lvt"):
+            run.append(k)
+        elif run:
+            top_run = max(slots[j][3] for j in run)
+            end_run = starts[run[-1]] + 2 * SD + slots[run[-1]][4]
+            rect(cell, "lvtn", starts[run[0]] - 0.18, y0 - 0.18, end_run + 0.18, y0 + top_run + 0.18)
+            run = []
+    if pmos:
+        rect(cell, "nwell", x0 - 0.3, bottom, x1 + 0.3, top + 0.3)
+    return buses, (x0 - 0.3, bottom, x1 + 0.3, top + 0.3)
+
+
+def stack(cell, x0, bottom, rows):
+    """Rows bottom up at x0, each (pattern, kinds, model); returns their buses and the stack's box."""
+    buses, box = [], None
+    reach = x0 + max(row_width([kinds[k] for k in pattern]) for pattern, kinds, model in rows)
+    for pattern, kinds, model in rows:
+        row_buses, box_row = bus_row(cell, x0, bottom, [kinds[k] for k in pattern], model, reach)
+        buses.append(row_buses)
+        bottom = box_row[3] + ROW_GAP
+        box = box_row if box is None else (min(box[0], box_row[0]), box[1], max(box[2], box_row[2]), box_row[3])
+    return buses, box
+
+
+def ref_buf(lib):
+    cell = lib.new_cell("ref_buf")
+    nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+    nlvt, plvt = nfet + "_lvt", pfet + "_lvt"
+    ports = ["vss", "vdd", "en", "vin", "fb", "vout", "ibias", "vbn", "vbp"]
+
+    # ---- left: bias pfets and the start mirror, the load quad above them
+    kinds = {"e": ("enb", "en", "vdd", 1, 0.15),        # xmenp
+             "b": ("pa", "en", "vdd", 1, 0.15),         # xmpb
+             "p": ("vbp", "en", "vdd", 1, 0.15),        # xmpp
+             "x": ("x", "en", "vdd", 1, 0.15),          # xmpx
+             "q": ("vcas", "en", "vdd", 1, 0.15),       # xmcp
+             "c": ("vcas", "vbp", "vdd", 1, 4),         # xmcs
+             "N": ("vbn", "pa", "vdd", 4, 2),           # xmn0, xmn1
+             "A": ("pa", "pa", "vdd", 4, 2),            # xmpa
+             "P": ("vbp", "vbp", "vdd", 4, 2)}          # xmbp
+    bias_p, bias_p_box = stack(cell, 0.0, 0.0, [("ebpxqcNANP", kinds, pfet)])
+
+    # xma0..7 (A) round the diode xmd (M)
+    kinds = {"A": ("ns", "ib1", "vss", 1, 4), "M": ("ib1", "ib1", "vss", 1, 4)}
+    mirror, mirror_box = stack(cell, bias_p_box[2] + ROW_GAP, 0.0,
+                               [("AAA", kinds, nfet), ("AMA", kinds, nfet), ("AAA", kinds, nfet)])
+
+    # xm3 (A) and xm4 (B), each two W=15 fingers on opposite corners
+    kinds = {"A": ("x", "x", "vdd", 15, 10), "B": ("vout", "x", "vdd", 15, 10), "D": ("vdd", "vdd", "vdd", 15, 10)}
+    load, load_box = stack(cell, 0.0, max(bias_p_box[3], mirror_box[3]) + ROW_GAP,
+                           [("DABD", kinds, plvt), ("DBAD", kinds, plvt)])
+
+    # ---- right: bias nfets, tail, then the pair and its cascode
+    kinds = {"e": ("enb", "en", "vss", 0.5, 0.15),      # xmenn
+             "n": ("vbn", "enb", "vss", 1, 0.15),       # xmpn
+             "o": ("vout", "enb", "vss", 1, 0.15),      # xmpo
+             "w": ("cs", "en", "tail", 1, 0.15),        # xmcw
+             "c": ("vcas", "vcas", "cs", 0.42, 8),      # xmcd
+             "i": ("ibias", "ibias", "ib1", 0.5, 2),    # xmdc
+             "a": ("ma", "ibias", "ns", 2, 1),          # xmac
+             "s": ("pa", "en", "ma", 1, 0.5)}           # xmas
+    bias_n = [("enowcias", kinds, nfet)]
+    # sixteen tail units (T) in four quads, the vbn diode (N) and its copy (K) between them
+    kinds = {"T": ("tail", "vbn", "vss", 2, 2), "N": ("vbn", "vbn", "vss", 2, 2), "K": ("vbp", "vbn", "vss", 2, 2),
+             "D": ("vss", "vss", "vss", 2, 2)}
+    tail = [("DTTTTNTTTTD", kinds, nfet), ("DTTTTKTTTTD", kinds, nfet)]
+    # pair xm1 (A) and xm2 (B) beside their cascodes xm1c (a) and xm2c (b), each
+    # device two fingers on opposite corners of its quad
+    kinds = {"A": ("d1", "vin", "tail", 4, 0.5), "B": ("d2", "fb", "tail", 4, 0.5), "D": ("vss", "vss", "vss", 4, 0.5),
+             "a": ("x", "vcas", "d1", 8, 1, nlvt), "b": ("vout", "vcas", "d2", 8, 1, nlvt),
+             "d": ("vss", "vss", "vss", 8, 1, nlvt)}
+    pair = [("DABDdabd", kinds, nfet), ("DBADdbad", kinds, nfet)]
+    right, right_box = stack(cell, load_box[2] + 3.0, 0.0, bias_n + tail + pair)
+
+    # ---- routing
+    # Each net is chained up its column on met3, and the chains meet on met2
+    # buses in a channel below both columns.
+    entries = {}
+    for row in bias_p + mirror + load + right:
+        for net, found in row.items():
+            entries.setdefault(net, []).extend(found)
+    chains = {}
+    for net, found in entries.items():
+        found.sort(key=lambda entry: entry[1])
+        for entry in found:
+            for chain in chains.setdefault(net, []):
+                last = chain[-1]
+                if min(last[3], entry[3]) - max(last[2], entry[2]) > 1.0:
+                    chain.append(entry)
+                    break
+            else:
+                chains[net].append([entry])
+    channel = ports + sorted(net for net, found in chains.items() if len(found) > 1 and net not in ports)
+    bus = {net: -1.5 - 0.8 * k for k, net in enumerate(channel)}
+
+    # Straps take the leftmost free place, and every bus is drawn only as far
+    # as its last strap, to keep wiring off vout and fb.
+    spines = Spines(cell)
+    landed = {}
+    links = []
+    for net, found in chains.items():
+        for chain in found:
+            links += [(lower, upper) for lower, upper in zip(chain, chain[1:])]
+    links.sort(key=lambda link: min(link[0][3], link[1][3]) - max(link[0][2], link[1][2]))
+    for lower, upper in links:
+        x = spines.place(max(lower[2], upper[2]) + 0.3, min(lower[3], upper[3]) - 0.3, lower[1], upper[1])
+        spines.draw(x, lower[1], upper[1], lower[0], upper[0])
+        for entry in (lower, upper):
+            landed[entry] = max(landed.get(entry, x), x)
+    drops = [(net, chain[0]) for net in channel for chain in chains.get(net, [])]
+    drops.sort(key=lambda drop: drop[1][3] - drop[1][2])
+    channel_x = {}
+    for net, entry in drops:
+        x = spines.place(entry[2] + 0.3, entry[3] - 0.3, bus[net], entry[1])
+        spines.draw(x, bus[net], entry[1], "m2", entry[0])
+        landed[entry] = max(landed.get(entry, x), x)
+        channel_x.setdefault(net, []).append(x)
+
+    for (layer, y, x0, x1, drawn), x in landed.items():
+        if x + 0.2 > drawn:
+            if layer == "m2":
+                hwire(cell, "m2", drawn, x, y, PAD["m2"])
+            else:
+                rect(cell, "m1", drawn - 0.1, y - 0.185, x + 0.16, y + 0.185)
+    for net, y in bus.items():
+        hwire(cell, "m2", min(channel_x[net]), max(channel_x[net]), y, PAD["m2"])
+    for net in ports:
+        label(cell, "m2", net, min(channel_x[net]), bus[net])
+    return cell
+
+
+CELLS = {"bg_startup": bg_startup, "bg_core": bg_core, "ref_buf": ref_buf}
 
 
 def main():

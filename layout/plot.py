@@ -48,10 +48,10 @@ def plot(gds, png):
 
 def main():
     gds_dir, png_dir = sys.argv[1], sys.argv[2]
+    cells = sys.argv[3:] or sorted(name[:-4] for name in os.listdir(gds_dir) if name.endswith(".gds"))
     os.makedirs(png_dir, exist_ok=True)
-    for name in sorted(os.listdir(gds_dir)):
-        if name.endswith(".gds"):
-            plot(os.path.join(gds_dir, name), os.path.join(png_dir, name[:-4] + ".png"))
+    for cell in cells:
+        plot(os.path.join(gds_dir, cell + ".gds"), os.path.join(png_dir, cell + ".png"))
 
 
 if __name__ == "__main__":

@@ -34,3 +34,10 @@ def test_a_figure_missing_from_a_row_is_shown_as_no_value():
 def test_a_garbled_figure_fails():
     with pytest.raises(ValueError):
         table.parse("loop tt: phase_margin_deg 45\n", "loop")
+
+
+def test_a_sampled_bench_shows_the_range_over_its_samples():
+    text = "offset x_sf_cold mismatch: offset_p_sigma_mv=2.4..3.1(sigma 0.5), offset_p_draws=16\n" \
+           "offset x_sf_cold: offset_p_sigma_mv=0\n"
+    assert table.parse(text, "offset") == [("x_sf_cold", "mismatch", {"offset_p_sigma_mv": "2.4..3.1",
+                                                                      "offset_p_draws": "16"})]

@@ -61,8 +61,34 @@ ss_cold  3.51 mV    2.33 mV
 ff_hot   4.01 mV    2.56 mV
 ======== ========== ==========
 
-The comp_n sigma read 2.05 to 2.26 mV in the same runs. Pooled over the 32 draws of a corner, the comp_p sigma is
+The comp_n sigma read 2.05 to 2.26 mV in the same runs. Pooled over the 32 draws of a corner, the comp_p sigma was
 3.2 mV at tt and 3.4 mV at ff_hot, inside the 4 mV budget, but a sigma taken from 16 draws scatters by about 18 %
-(one standard deviation). The first sample (seed 1) holds two comp_p near 7.5 mV from their taps and crosses the
-budget at ff_hot. No fix has been made. The row needs either a larger comp_p pair, whose gate load counts in the
-ladder settling, or a sigma judged on more draws.
+(one standard deviation). The first sample (seed 1) held two comp_p near 7.5 mV from their taps and crossed the
+budget at ff_hot.
+
+The comp_p pair devices are now 3 x 20 um2 a side (W=10, L=2 a finger), twice the first area, which brings the
+pair's own share from 2.8 to 2.0 mV. The same offset run at ff_hot then read 3.18 and 2.42 mV for the two samples.
+Each tap and the shared input now carry about twice the gate capacitance of a comp_p, and the wake and code
+figures in the results table are taken with the larger pair.
+
+6 Kickback on the shared input
+------------------------------
+
+The kick testbench searches comparator 4 (comp_p, tap 20) and comparator 12 (comp_n, tap 28) on the bank's input,
+with the other fourteen deciding against their own taps, and one comparator of each type alone on its own
+100 kOhm source and a stiff tap, by successive approximation to 0.25 mV. Without mismatch, in
+``signoff sim signoff/backuprailgauge.toml kick`` on the schematic of the comparators and the extracted bandgap,
+the threshold moved as the following table gives.
+
+======== ============== ============== =================== =====================
+Corner   comp_p shift   comp_n shift   Peak kick on vin    Peak kick on a tap
+======== ============== ============== =================== =====================
+tt       -0.25 mV       0.75 mV        1.6 mV              7.4 mV
+ss_cold  -0.25 mV       0.25 mV        1.1 mV              5.4 mV
+ff_hot   -0.25 mV       1.00 mV        2.5 mV              10.0 mV
+======== ============== ============== =================== =====================
+
+Every shift is below a tenth of a fine LSB (3.75 mV), so the kick was not cut further. The preamplifier sits
+between the StrongARM and both inputs, and the 100 to 180 mV seen on vin in an early scratch run at ff_hot was not
+seen here. The figures were taken with the comp_p pair of note 5 (3 x 20 um2 a side). With the first pair the
+shifts were the same and the peaks on vin 2.5 to 4.2 mV.

@@ -21,20 +21,26 @@ SHOWN = {
     "codes":   ["code_errors"],
 }
 
+# benches run with mismatch samples, shown as the range over the samples
+SAMPLED = {"offset"}
+
 
 def parse(text, bench):
     """Rows of (corner, condition, figures) from the lines that signoff sim prints."""
     rows = []
     for line in text.splitlines():
         match = LINE.match(line.strip())
-        if not match or match.group(1) != bench or match.group(3) == "mismatch":
+        if not match or match.group(1) != bench:
+            continue
+        sampled = match.group(3) == "mismatch"
+        if sampled != (bench in SAMPLED):
             continue
         figures = {}
         for item in match.group(4).split(", "):
             if "=" not in item:
                 raise ValueError(f"{bench}: unreadable figure '{item}'")
             name, value = item.split("=", 1)
-            figures[name] = value
+            figures[name] = value.split("(sigma", 1)[0] if sampled else value
         rows.append((match.group(2), match.group(3) or "", figures))
     return rows
 
