@@ -11,7 +11,8 @@ codes converter held awake, input at the 16 centres of each range
 .include cells/backuprailgauge.spice
 .include build/logic/ctrl.spice
 
-* The first run measures vtop, the second places the centres from it. Each
+* The rail follows vtop as the converter makes it, so every centre is placed
+* from the measured vtop at the corner and under the sample's mismatch. Each
 * centre is held 1 us, stepped 0.1 us after a rising clock edge so that it has
 * 0.9 us to settle before its strobe. Its code is read 2.3 us after the step,
 * before the next capture. range rises at 28.5 us. The control then waits four
@@ -20,7 +21,6 @@ codes converter held awake, input at the 16 centres of each range
 * Each range opens with 1.2 vtop (code 15) ahead of centre 0, and has 0 V
 * (code 0) between centres 14 and 15, so that each input outside the range is
 * followed by the centre farthest from it.
-.param vtop_cal = 1.18
 
 * KLU is twice as fast here. Keep reltol at 1e-4: at 1e-3 the steps across
 * clock edges grow to 0.5 ns and the kit flops capture wrongly.
@@ -45,43 +45,49 @@ vcont   cont_src  0 {vdd}
 xcont   cont_src  0 0 vdrv vdrv cont sky130_fd_sc_hd__buf_2
 
 * ---- Rail divider, a 100 kOhm source -----------------------------------------
-vrail   rail    0   pwl(0 {1.2*vtop_cal}
-+   11.1u {1.2*vtop_cal}  11.11u {vtop_cal*0.5/16}
-+   12.1u {vtop_cal*0.5/16}  12.11u {vtop_cal*1.5/16}
-+   13.1u {vtop_cal*1.5/16}  13.11u {vtop_cal*2.5/16}
-+   14.1u {vtop_cal*2.5/16}  14.11u {vtop_cal*3.5/16}
-+   15.1u {vtop_cal*3.5/16}  15.11u {vtop_cal*4.5/16}
-+   16.1u {vtop_cal*4.5/16}  16.11u {vtop_cal*5.5/16}
-+   17.1u {vtop_cal*5.5/16}  17.11u {vtop_cal*6.5/16}
-+   18.1u {vtop_cal*6.5/16}  18.11u {vtop_cal*7.5/16}
-+   19.1u {vtop_cal*7.5/16}  19.11u {vtop_cal*8.5/16}
-+   20.1u {vtop_cal*8.5/16}  20.11u {vtop_cal*9.5/16}
-+   21.1u {vtop_cal*9.5/16}  21.11u {vtop_cal*10.5/16}
-+   22.1u {vtop_cal*10.5/16}  22.11u {vtop_cal*11.5/16}
-+   23.1u {vtop_cal*11.5/16}  23.11u {vtop_cal*12.5/16}
-+   24.1u {vtop_cal*12.5/16}  24.11u {vtop_cal*13.5/16}
-+   25.1u {vtop_cal*13.5/16}  25.11u {vtop_cal*14.5/16}
-+   26.1u {vtop_cal*14.5/16}  26.11u 0
-+   27.1u 0  27.11u {vtop_cal*15.5/16}
-+   33.1u {vtop_cal*15.5/16}  33.11u {1.2*vtop_cal}
-+   34.1u {1.2*vtop_cal}  34.11u {vtop_cal/2+vtop_cal*0.5/32}
-+   35.1u {vtop_cal/2+vtop_cal*0.5/32}  35.11u {vtop_cal/2+vtop_cal*1.5/32}
-+   36.1u {vtop_cal/2+vtop_cal*1.5/32}  36.11u {vtop_cal/2+vtop_cal*2.5/32}
-+   37.1u {vtop_cal/2+vtop_cal*2.5/32}  37.11u {vtop_cal/2+vtop_cal*3.5/32}
-+   38.1u {vtop_cal/2+vtop_cal*3.5/32}  38.11u {vtop_cal/2+vtop_cal*4.5/32}
-+   39.1u {vtop_cal/2+vtop_cal*4.5/32}  39.11u {vtop_cal/2+vtop_cal*5.5/32}
-+   40.1u {vtop_cal/2+vtop_cal*5.5/32}  40.11u {vtop_cal/2+vtop_cal*6.5/32}
-+   41.1u {vtop_cal/2+vtop_cal*6.5/32}  41.11u {vtop_cal/2+vtop_cal*7.5/32}
-+   42.1u {vtop_cal/2+vtop_cal*7.5/32}  42.11u {vtop_cal/2+vtop_cal*8.5/32}
-+   43.1u {vtop_cal/2+vtop_cal*8.5/32}  43.11u {vtop_cal/2+vtop_cal*9.5/32}
-+   44.1u {vtop_cal/2+vtop_cal*9.5/32}  44.11u {vtop_cal/2+vtop_cal*10.5/32}
-+   45.1u {vtop_cal/2+vtop_cal*10.5/32}  45.11u {vtop_cal/2+vtop_cal*11.5/32}
-+   46.1u {vtop_cal/2+vtop_cal*11.5/32}  46.11u {vtop_cal/2+vtop_cal*12.5/32}
-+   47.1u {vtop_cal/2+vtop_cal*12.5/32}  47.11u {vtop_cal/2+vtop_cal*13.5/32}
-+   48.1u {vtop_cal/2+vtop_cal*13.5/32}  48.11u {vtop_cal/2+vtop_cal*14.5/32}
-+   49.1u {vtop_cal/2+vtop_cal*14.5/32}  49.11u 0
-+   50.1u 0  50.11u {vtop_cal/2+vtop_cal*15.5/32}
+* frac is the rail as a fraction of vtop. vtop is read through a 1 us low-pass,
+* so that the strobes' kick on vtop does not reach the input.
+vfrac   frac    0   pwl(0 1.2
++   11.1u 1.2  11.11u {0.5/16}
++   12.1u {0.5/16}  12.11u {1.5/16}
++   13.1u {1.5/16}  13.11u {2.5/16}
++   14.1u {2.5/16}  14.11u {3.5/16}
++   15.1u {3.5/16}  15.11u {4.5/16}
++   16.1u {4.5/16}  16.11u {5.5/16}
++   17.1u {5.5/16}  17.11u {6.5/16}
++   18.1u {6.5/16}  18.11u {7.5/16}
++   19.1u {7.5/16}  19.11u {8.5/16}
++   20.1u {8.5/16}  20.11u {9.5/16}
++   21.1u {9.5/16}  21.11u {10.5/16}
++   22.1u {10.5/16}  22.11u {11.5/16}
++   23.1u {11.5/16}  23.11u {12.5/16}
++   24.1u {12.5/16}  24.11u {13.5/16}
++   25.1u {13.5/16}  25.11u {14.5/16}
++   26.1u {14.5/16}  26.11u 0
++   27.1u 0  27.11u {15.5/16}
++   33.1u {15.5/16}  33.11u 1.2
++   34.1u 1.2  34.11u {0.5+0.5/32}
++   35.1u {0.5+0.5/32}  35.11u {0.5+1.5/32}
++   36.1u {0.5+1.5/32}  36.11u {0.5+2.5/32}
++   37.1u {0.5+2.5/32}  37.11u {0.5+3.5/32}
++   38.1u {0.5+3.5/32}  38.11u {0.5+4.5/32}
++   39.1u {0.5+4.5/32}  39.11u {0.5+5.5/32}
++   40.1u {0.5+5.5/32}  40.11u {0.5+6.5/32}
++   41.1u {0.5+6.5/32}  41.11u {0.5+7.5/32}
++   42.1u {0.5+7.5/32}  42.11u {0.5+8.5/32}
++   43.1u {0.5+8.5/32}  43.11u {0.5+9.5/32}
++   44.1u {0.5+9.5/32}  44.11u {0.5+10.5/32}
++   45.1u {0.5+10.5/32}  45.11u {0.5+11.5/32}
++   46.1u {0.5+11.5/32}  46.11u {0.5+12.5/32}
++   47.1u {0.5+12.5/32}  47.11u {0.5+13.5/32}
++   48.1u {0.5+13.5/32}  48.11u {0.5+14.5/32}
++   49.1u {0.5+14.5/32}  49.11u 0
++   50.1u 0  50.11u {0.5+15.5/32}
 +   )
+bvtop   vtops   0   v = v(xdut.vtop)
+rvtop   vtops   vtopf 1meg
+cvtop   vtopf   0   1p
+brail   rail    0   v = v(frac) * v(vtopf)
 rsource rail    vin 100k
 
 * ---- Converter ---------------------------------------------------------------
@@ -102,18 +108,12 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.vtop) v(valid) v(range_q) v(code0) v(code1) v(code2) v(code3)
 
-* ---- Calibration: vtop awake ---------------------------------------------------
-tran 20n 11u
+* ---- Centres -------------------------------------------------------------------
+tran 20n 53u
 meas tran vtop_awake avg v(xdut.vtop) from=9u to=11u
-set vtop_measured = $&vtop_awake
 let vtop_mv = vtop_awake * 1000
 echo "vtop_mv = $&vtop_mv"
-
-* ---- Centres -------------------------------------------------------------------
-alterparam vtop_cal = $vtop_measured
-reset
-tran 20n 53u
-echo "vtop $vtop_measured" > codes_plan.txt
+echo "vtop $&vtop_awake" > codes_plan.txt
 echo "outside 12.4e-6 0 15" >> codes_plan.txt
 let k = 0
 repeat 15
