@@ -126,7 +126,7 @@ following table.
      - bg_core has an OTA output port ``amp`` that the level above joins to ``pg``, and ref_buf a feedback input
        ``fb`` that the top level ties to the ladder top as a Kelvin sense. The Tian probe sits between the two
        ports.
-     - loop and buffer benches on the extracted cells at every corner (@@LOOP@@).
+     - loop and buffer benches on the extracted cells at every corner (core loop 66.1 to 67.9 deg and buffer 86.0 to 88.8 deg at the crossing corners, buffer 86.6 to 88.1 deg extracted at the locked corners).
    * - R15
      - The ladder top drifted five times more than vref (43.5 to 53.1 ppm/C) and moved 12 mV/V with the supply,
        from the buffer's closed-loop output resistance against the ladder and from M1's drain following vdd.
@@ -135,7 +135,8 @@ following table.
        sixteen W=2 L=2 units, a W=30 L=10 LVT load, start mirror units equal to the bias diode with a
        cascode, and xcv grown to 8.2 pF for the pair's wake charge.
      - tc prints ``vtop_tc_ppm`` and ``vtop_line_mv_per_v`` at every corner as the project's stretch rows
-       (@@VTOP@@). The line stays above its 2 mV/V aim after four recorded attempts.
+       (vtop_tc_ppm 15.6 to 20.0 and vtop_line_mv_per_v 2.30 to 2.37 at the crossing corners, on the extracted core).
+       The line stays above its 2 mV/V aim after four recorded attempts.
    * - R16
      - Every strobe kicks the shared input through the 100 kOhm source, and a comparator near its threshold
        decides while fourteen others kick.
@@ -176,7 +177,7 @@ were read against the first cut's decks and measured run times. The findings are
      - Blocks CI on 2 cores
      - Offsets from one deck of 16 instances of each type, each threshold searched to 1 mV in six strobes, two mismatch samples of
        codes in CI and five outside it, the analog configurations side by side, codes and whole at 25 minutes.
-     - wall and CPU minutes of each ``.ci/run`` (@@CI@@).
+     - wall and CPU minutes of each ``.ci/run`` (not yet recorded for the drawn core).
    * - R20
      - startup_sense_open patched only the schematic of bg_startup, which the benches no longer simulate once
        it is drawn.

@@ -22,32 +22,29 @@ Supply is 1.62 to 1.98 V and temperature 0 to 70 C. There is no trim.
 
 ## 1 Results
 
-The results below come from the schematic (transistor level, wire loads estimated), with the conversion control
-simulated as its synthesised gate netlist. Each figure names the bench of `signoff/backuprailgauge.toml` that made
-it. The following table gives the figure of every row at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and
-C) and ff_hot (ff, 1.98 V, 70 C, low R and C), from one `signoff run` of the configuration. The rows that the
-specification sets at typical alone show only tt.
+The figures below come from single-bench runs (`signoff sim signoff/backuprailgauge.toml BENCH --corner C`) of
+this design, with bg_core, bg_startup and ref_buf extracted from their layout and the ladder, the comparators and
+the control's gate netlist as schematics, unless the row says otherwise. A full `signoff run` of this design has
+not yet been recorded here. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot
+(ff, 1.98 V, 70 C, low R and C). A blank cell was not run on this design.
 
-| Row (bench)                                  | Limit         | tt      | ss_cold | ff_hot  |
-|----------------------------------------------|---------------|---------|---------|---------|
-| Asleep current (whole), uA                   | 1.5 (0.8)     | 0.309   |         |         |
-| Average current, en to sleep (whole), uA     | 10            | 5.79    |         |         |
-| Enable to valid code (whole), us             | 10            | 7.98    | 7.98    | 7.98    |
-| Wrong codes, two conversions (whole)         | 0             | 0       | 0       | 0       |
-| Wrong codes, 32 centres held awake (codes)   | 0             | 0       | 0       | 0       |
-| Reference TC, worst supply (tc), ppm/C       | 120           | 9.2     | 9.6     | 9.0     |
-| Reference sigma, 30 samples (vref), mV       | 10            | 3.65    |         |         |
-| Line regulation (vref), mV/V                 | 1, stretch    | 0.75    | 0.79    | 0.71    |
-| Start-up, 1 us and 1 ms ramps (startup), us  | 1000          | 506, 282| 618, 453| 422, 152|
-| Core loop phase margin (loop), deg           | at least 45   | 68.9    | 70.0    | 67.9    |
-| Buffer phase margin (buffer), deg            | at least 45   | 109.0   | 107.7   | 110.5   |
-| Logic testbench failures, unknown outputs    | 0, 0          | 0, 0    |         |         |
+| Row (bench)                                   | Limit         | tt      | ss_cold | ff_hot  |
+|-----------------------------------------------|---------------|---------|---------|---------|
+| Asleep current (whole), uA                    | 1.5 (0.8)     |         | 0.260   |         |
+| Average current, en to sleep (whole), uA      | 10            |         | 5.57    |         |
+| Enable to valid code (whole), us              | 10            |         | 7.98    |         |
+| Wrong codes, two conversions (whole)          | 0             |         | 0       |         |
+| Wrong codes, 32 centres and 4 outside (codes) | 0             | 0       |         |         |
+| Buffer phase margin (buffer, ref_buf.toml)    | at least 45   | 86.97   | 86.57   | 88.12   |
+| comp_p offset sigma, two samples (offset)     | 4, own row    |         |         | 3.18, 2.42 |
+| comp_n offset sigma, two samples (offset)     | 4, own row    |         |         | 2.26, 2.16 |
+| Kickback threshold shift p, n (kick), mV      | 3.75, aim     | -0.25, 0.75 | -0.25, 0.25 | -0.25, 1.00 |
 
-The whole bench also reports figures that no row holds: asleep current 0.261 uA at ss_cold and 0.405 uA at
-ff_hot, average current 4.30 and 8.01 uA there, and a largest vref excursion during a conversion of 0.80, 0.67 and
-0.99 mV. The model (fine-range DNL yield, model agreement) and the logic flow (routing and slack) are not built
-yet, so their rows stand in `signoff/pending` and the verdict is SIGNOFF OPEN. No block is drawn yet, so every
-figure comes from the schematic, not from an extracted layout.
+The whole run above used the schematic of ref_buf with its wire-load estimate, and the offset runs the comparators alone. The
+crossing corners (doc/crossings.rst) hold the figures of every block's shortest bench at eight more corners. The
+areas of the drawn cells (`CELL.area_um2`) are 147 um2 for bg_startup, 72 784 um2 for bg_core and 6 881 um2 for
+ref_buf. The model (fine-range DNL yield, model agreement) and the logic flow (routing and slack) are not built
+yet, so their rows stand in `signoff/pending` and the verdict is SIGNOFF OPEN.
 
 ## 2 Ports
 
@@ -71,18 +68,56 @@ A conversion takes eight clock cycles from `en` (cycle 0 is the third rising edg
 wait for the rising edge of `valid` after raising `en`, because `valid` stays high from the previous conversion
 until cycle 0. In `cont` a change of `range` drops `valid` for five cycles while the taps and the comparators settle.
 
-## 3 Tools
+## 3 Cells and configurations
+
+Each leaf block is one SPICE subcircuit in `cells/`. bg_core, bg_startup and ref_buf are drawn by
+`layout/core.py` (gdstk), and their sizes in the schematic follow the drawing. The other cells keep an estimate of
+their wiring as small capacitors. The cell ports are given in the following table.
+
+| Cell       | Ports                                     | Drawn |
+|------------|-------------------------------------------|-------|
+| bg_core    | vdd vss vref amp pg ibias                 | yes   |
+| bg_startup | vdd vss vref pg                           | yes   |
+| ref_buf    | vdd vss en vin vout fb ibias vbn vbp      | yes   |
+| ladder     | vdd vss vtop fine r1 .. r15               | no    |
+| comp_p     | vdd vss vin vtap vbias clk q              | no    |
+| comp_n     | vdd vss vin vtap vbias clk q              | no    |
+
+The top level joins bg_core's OTA output `amp` to `pg`, and ties ref_buf's feedback input `fb` to the ladder top
+as a Kelvin sense. The loop and buffer benches break those two joins with a Tian probe, so they run unchanged on
+the schematic and on the extracted netlist.
+
+The sign-off configurations are given in the following table.
+
+| Configuration                  | Kind   | Judges                                                                      |
+|--------------------------------|--------|-----------------------------------------------------------------------------|
+| signoff/backuprailgauge.toml   | models | every row of the converter, with the three drawn cells extracted            |
+| signoff/bg_core.toml           | analog | bg_core's DRC, LVS and temperature coefficient, and the planted layout fault |
+| signoff/bg_startup.toml        | analog | bg_startup's DRC, LVS and start-up                                          |
+| signoff/ref_buf.toml           | analog | ref_buf's DRC, LVS and phase margin                                         |
+
+In a one-cell configuration only the cell it names is extracted. The other drawn cells then run as bare
+schematics, without wiring capacitance, because drawing them removed their wire-load estimates.
+`signoff/outside/` holds two configurations that CI does not read: the crossing corners (doc/crossings.rst) and
+the drift terms of the ladder top on the schematic.
+
+## 4 Tools
 
 The project needs the sign-off command `signoff`, which is installed on the build machine, together with ngspice,
-Yosys (with `read_slang`), Icarus Verilog and the sky130A kit under `$PDK_ROOT`. `signoff run` ends with one
-verdict line, and only SIGNOFF PASS is signed off. Rows not met yet stand in `signoff/pending` with their reasons,
-and make the verdict SIGNOFF OPEN.
+Yosys (with `read_slang`), Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. gdstk is
+installed from PyPI into `build/venv` by `make`. `signoff run` ends with one verdict line, and only SIGNOFF PASS
+is signed off. Rows not met yet stand in `signoff/pending` with their reasons, and make the verdict SIGNOFF OPEN.
 
-## 4 Commands
+## 5 Commands
 
-`make` synthesises the conversion control and writes its gate netlist as SPICE for the benches.
+`make` synthesises the conversion control, writes its gate netlist as SPICE for the benches, and draws the core
+into `build/gds`.
 
-`make test` runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints
+`make test` runs the unit tests, then `signoff run` on every configuration in `signoff/` side by side, then prints
 `signoff/pending`. It is what CI runs.
 
 `make demo` runs the whole-converter bench at the typical corner and prints its codes, times and currents.
+
+`make plots` writes the layout views in doc/plots. `make crossings` runs the crossing corners, `make codes5` the
+code centres with five mismatch samples, and `make terms` the drift terms of the ladder top. None of them is run
+by CI.
