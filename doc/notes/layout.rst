@@ -88,7 +88,7 @@ both decks (KLayout and Magic's full rules).
 Cell         Area (um2)   Wiring (fF)  Devices matched  DRC          Run time
 ============ ============ ============ ================ ============ ============
 bg_startup   147          30.8         4                no violation 9 s
-bg_core      69 942       3 884        180              no violation 41 s
+bg_core      72 784       4 032        180              no violation 41 s
 ============ ============ ============ ================ ============ ============
 
 The run time is the wall time of ``signoff run signoff/CELL.toml`` on this
@@ -119,6 +119,12 @@ core_tc, 1.98 V (ppm/C)        ff_hot         8.88         8.88
 The start-up bench simulates the extracted bg_startup with the bg_core
 schematic, and the tc bench the extracted bg_core with the other cells'
 schematics.
+
+The area and wiring of bg_core are those with xcv at 64 x 64 um. The row
+figures above were taken with xcv at 50 x 50 um and before the start-up bench
+loaded ibias with the new ref_buf's diode stack. A later run of
+``signoff run signoff/bg_startup.toml`` read 679 us at tt after the 1 us ramp,
+and the other corners of this table were not run again.
 
 5 ref_buf
 ---------
