@@ -99,12 +99,12 @@ extracted layout against schematic.
 ============================== ============== ============ ============
 Row, condition                 Corner         Extracted    Schematic
 ============================== ============== ============ ============
-core_startup, 1 us ramp (us)   tt             506.9        506.2
-core_startup, 1 ms ramp (us)   tt             282.8        281.8
-core_startup, 1 us ramp (us)   ss_cold        618.5        617.6
-core_startup, 1 ms ramp (us)   ss_cold        451.3        444.1
-core_startup, 1 us ramp (us)   ff_hot         423.5        422.8
-core_startup, 1 ms ramp (us)   ff_hot         154.2        152.7
+core_startup, 1 us ramp (us)   tt             679.2        not run
+core_startup, 1 ms ramp (us)   tt             435.1        not run
+core_startup, 1 us ramp (us)   ss_cold        814.7        not run
+core_startup, 1 ms ramp (us)   ss_cold        638.3        not run
+core_startup, 1 us ramp (us)   ff_hot         567.2        not run
+core_startup, 1 ms ramp (us)   ff_hot         274.9        not run
 core_tc, 1.62 V (ppm/C)        tt             9.23         9.23
 core_tc, 1.8 V (ppm/C)         tt             9.11         9.11
 core_tc, 1.98 V (ppm/C)        tt             9.07         9.08
@@ -120,11 +120,13 @@ The start-up bench simulates the extracted bg_startup with the bg_core
 schematic, and the tc bench the extracted bg_core with the other cells'
 schematics.
 
-The area and wiring of bg_core are those with xcv at 64 x 64 um. The row
-figures above were taken with xcv at 50 x 50 um and before the start-up bench
-loaded ibias with the new ref_buf's diode stack. A later run of
-``signoff run signoff/bg_startup.toml`` read 679 us at tt after the 1 us ramp,
-and the other corners of this table were not run again.
+The area and wiring of bg_core are those with xcv at 64 x 64 um. The
+core_startup figures come from the CI run of ``signoff run
+signoff/bg_startup.toml`` after the start-up bench began to load ibias with the
+new ref_buf's diode stack, and were not run on the schematic at that point.
+With the earlier load they were 423 to 619 us after the 1 us ramp. The core_tc
+figures are those of the same CI run and agree with the earlier ones within
+0.01 ppm/C.
 
 5 ref_buf
 ---------
