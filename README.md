@@ -22,28 +22,38 @@ Supply is 1.62 to 1.98 V and temperature 0 to 70 C. There is no trim.
 
 ## 1 Results
 
-The figures below come from single-bench runs (`signoff sim signoff/backuprailgauge.toml BENCH --corner C`) of
-this design, with bg_core, bg_startup and ref_buf extracted from their layout and the ladder, the comparators and
-the control's gate netlist as schematics, unless the row says otherwise. A full `signoff run` of this design has
-not yet been recorded here. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot
-(ff, 1.98 V, 70 C, low R and C). A blank cell was not run on this design.
+The figures below come from the clean-clone run of `.ci/run` on this design (`signoff run
+signoff/backuprailgauge.toml` and the three cell configurations), with bg_core, bg_startup and ref_buf extracted
+from their layout and the ladder, the comparators and the control's gate netlist as schematics. The corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The rows that
+the specification sets at typical alone show only tt. tc gives the worst of its three supplies.
 
-| Row (bench)                                   | Limit         | tt      | ss_cold | ff_hot  |
-|-----------------------------------------------|---------------|---------|---------|---------|
-| Asleep current (whole), uA                    | 1.5 (0.8)     |         | 0.260   |         |
-| Average current, en to sleep (whole), uA      | 10            |         | 5.57    |         |
-| Enable to valid code (whole), us              | 10            |         | 7.98    |         |
-| Wrong codes, two conversions (whole)          | 0             |         | 0       |         |
-| Wrong codes, 32 centres and 4 outside (codes) | 0             | 0       |         |         |
-| Buffer phase margin (buffer, ref_buf.toml)    | at least 45   | 86.97   | 86.57   | 88.12   |
-| comp_p offset sigma, two samples (offset)     | 4, own row    |         |         | 3.18, 2.42 |
-| comp_n offset sigma, two samples (offset)     | 4, own row    |         |         | 2.26, 2.16 |
-| Kickback threshold shift p, n (kick), mV      | 3.75, aim     | -0.25, 0.75 | -0.25, 0.25 | -0.25, 1.00 |
+| Row (bench)                                   | Limit         | tt         | ss_cold    | ff_hot     |
+|-----------------------------------------------|---------------|------------|------------|------------|
+| Asleep current (whole), uA                    | 1.5 (0.8)     | 0.308      |            |            |
+| Average current, en to sleep (whole), uA      | 10            | 6.81       |            |            |
+| Enable to valid code (whole), us              | 10            | 7.98       | 7.98       | 7.98       |
+| Wrong codes, two conversions (whole)          | 0             | 0          | 0          | 0          |
+| Reference TC (tc), ppm/C                      | 120           | 9.23       | 9.57       | 9.04       |
+| Line regulation (vref), mV/V                  | 1, stretch    | 0.75       |            |            |
+| Start-up, 1 us and 1 ms ramps (startup), us   | 1000          | 719, 476   | 856, 680   | 605, 315   |
+| Core loop phase margin (loop), deg            | at least 45   | 67.1       | 68.1       | 66.3       |
+| Buffer phase margin (buffer), deg             | at least 45   | 86.97      | 86.57      | 88.12      |
+| comp_p offset sigma, two samples (offset), mV | 4, own row    | 3.12, 2.22 | 2.85, 1.98 | 3.18, 2.42 |
+| comp_n offset sigma, two samples (offset), mV | 4, own row    | 2.24, 2.05 | 2.06, 2.16 | 2.16, 2.26 |
+| Ladder top TC (tc), ppm/C                     | 20, stretch   | 18.0       | 18.8       | 17.1       |
+| Ladder top line (tc), mV/V                    | 2, stretch    | 2.27       | 2.36       | 2.36       |
 
-The whole run above used the schematic of ref_buf with its wire-load estimate, and the offset runs the comparators alone. The
-crossing corners (doc/crossings.rst) hold the figures of every block's shortest bench at eight more corners. The
-areas of the drawn cells (`CELL.area_um2`) are 147 um2 for bg_startup, 72 784 um2 for bg_core and 6 881 um2 for
-ref_buf. The model (fine-range DNL yield, model agreement) and the logic flow (routing and slack) are not built
+The whole bench also gives an asleep current of 0.260 uA at ss_cold and 0.404 uA at ff_hot, an average current
+of 5.39 and 8.80 uA there, and a largest vref excursion during a conversion of 0.88, 0.69 and 1.17 mV. In the
+same run the buffer settled within 3.20, 3.81 and 2.72 us of wake. The code-centre and reference-sigma rows had
+not been read from that run when this table was written. A codes run without mismatch at tt on this design gave
+no wrong code in the 32 centres and the 4 inputs outside the range, and the 8 crossing corners gave none either
+(doc/crossings.rst). The ladder top's line is above its 2 mV/V aim and is listed in `signoff/pending`. The kick
+bench shifted a comparator's threshold in the bank by 1 mV at most at tt, ss_cold and ff_hot.
+
+The areas of the drawn cells (`CELL.area_um2`) are 147 um2 for bg_startup, 72 784 um2 for bg_core and 6 881 um2
+for ref_buf. The model (fine-range DNL yield, model agreement) and the logic flow (routing and slack) are not built
 yet, so their rows stand in `signoff/pending` and the verdict is SIGNOFF OPEN.
 
 ## 2 Ports
