@@ -34,6 +34,9 @@ the specification sets at typical alone show only tt. tc gives the worst of its 
 | Average current, en to sleep (whole), uA      | 10            | 6.81       |            |            |
 | Enable to valid code (whole), us              | 10            | 7.98       | 7.98       | 7.98       |
 | Wrong codes, two conversions (whole)          | 0             | 0          | 0          | 0          |
+| Wrong codes, 32 centres and 4 outside (codes) | 0             | 0          | 0          | 0          |
+| Same, two mismatch samples (codes)            | 0, own row    | 0, 0       |            |            |
+| Reference sigma, 30 samples (vref), mV        | 10            | 4.17       |            |            |
 | Reference TC (tc), ppm/C                      | 120           | 9.23       | 9.57       | 9.04       |
 | Line regulation (vref), mV/V                  | 1, stretch    | 0.75       |            |            |
 | Start-up, 1 us and 1 ms ramps (startup), us   | 1000          | 719, 476   | 856, 680   | 605, 315   |
@@ -46,10 +49,8 @@ the specification sets at typical alone show only tt. tc gives the worst of its 
 
 The whole bench also gives an asleep current of 0.260 uA at ss_cold and 0.404 uA at ff_hot, an average current
 of 5.39 and 8.80 uA there, and a largest vref excursion during a conversion of 0.88, 0.69 and 1.17 mV. In the
-same run the buffer settled within 3.20, 3.81 and 2.72 us of wake. The code-centre and reference-sigma rows had
-not been read from that run when this table was written. A codes run without mismatch at tt on this design gave
-no wrong code in the 32 centres and the 4 inputs outside the range, and the 8 crossing corners gave none either
-(doc/crossings.rst). The ladder top's line is above its 2 mV/V aim and is listed in `signoff/pending`. The kick
+same run the buffer settled within 3.20, 3.81 and 2.72 us of wake. The 8 crossing corners gave no wrong code either
+(doc/crossings.rst). That `.ci/run` took 29.5 minutes of wall time and 165 CPU-minutes on 8 cores. The ladder top's line is above its 2 mV/V aim and is listed in `signoff/pending`. The kick
 bench shifted a comparator's threshold in the bank by 1 mV at most at tt, ss_cold and ff_hot.
 
 The areas of the drawn cells (`CELL.area_um2`) are 147 um2 for bg_startup, 72 784 um2 for bg_core and 6 881 um2
