@@ -92,3 +92,14 @@ Every shift is below a tenth of a fine LSB (3.75 mV), so the kick was not cut fu
 between the StrongARM and both inputs, and the 100 to 180 mV seen on vin in an early scratch run at ff_hot was not
 seen here. The figures were taken with the comp_p pair of note 5 (3 x 20 um2 a side). With the first pair the
 shifts were the same and the peaks on vin 2.5 to 4.2 mV.
+
+7 Code-centre bench past its time-out
+-------------------------------------
+
+With the core and buffer drawn, ``make codes5`` and the codes runs of ``make crossings`` stopped at the bench's
+25-minute time-out whenever more runs than cores shared the machine. A run took 20 to 23 CPU-minutes. Timed by
+hand with ngspice on the deck of one crossing corner, each operating point took about 95 s, and the extracted
+ref_buf cost about 3 % against its schematic. The bench ran a calibration transient of 11 us and a second
+operating point only to measure vtop. The rail now follows the live vtop through a 1 us low-pass in the one
+transient, and the run at tt took 14 CPU-minutes with no wrong code (``signoff sim signoff/backuprailgauge.toml
+codes --corner tt``, core and buffer extracted). The five-sample run has not been repeated since.
