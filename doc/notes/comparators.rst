@@ -102,4 +102,6 @@ hand with ngspice on the deck of one crossing corner, each operating point took 
 ref_buf cost about 3 % against its schematic. The bench ran a calibration transient of 11 us and a second
 operating point only to measure vtop. The rail now follows the live vtop through a 1 us low-pass in the one
 transient, and the run at tt took 14 CPU-minutes with no wrong code (``signoff sim signoff/backuprailgauge.toml
-codes --corner tt``, core and buffer extracted). The five-sample run has not been repeated since.
+codes --corner tt``, core and buffer extracted). ``make codes5`` then ran its five samples side
+by side on 8 cores beside three whole runs, eight ngspice processes in all, and gave no wrong code in any sample.
+The awake vtop of the samples lay between 1222.7 and 1235.8 mV.

@@ -25,6 +25,10 @@ pulse on a falling clock edge. The time steps across the 2 ns clock edges had gr
 the race between a flop's clock-to-output delay and the next flop's hold. The whole and codes benches now keep
 reltol at 1e-4 and use KLU, which brought a run from over 10 minutes to about 4.
 
+A maximum time step of 100 ns, tried later to shorten CI (``tran 20n 45u 0 100n``, whole at tt with the core
+extracted), failed the same way: valid rose 10 us after en, two codes were wrong, and the run still took 8.4
+CPU-minutes. The benches keep the default maximum step, which is the 20 ns print step.
+
 3 Probing a port
 ================
 

@@ -53,6 +53,26 @@ same run the buffer settled within 3.20, 3.81 and 2.72 us of wake. The 8 crossin
 (doc/crossings.rst). That `.ci/run` took 29.5 minutes of wall time and 165 CPU-minutes on 8 cores. The ladder top's line is above its 2 mV/V aim and is listed in `signoff/pending`. The kick
 bench shifted a comparator's threshold in the bank by 1 mV at most at tt, ss_cold and ff_hot.
 
+The rows that moved when the core was drawn are set against the bare schematics of bg_core, bg_startup and
+ref_buf in the following table (extracted from the CI run above, schematic from `signoff sim
+signoff/backuprailgauge.toml BENCH --corner tt,ss_cold,ff_hot --schematic` for whole, tc, loop and startup, and from
+the buffer runs of the layout notes). The schematics have lost their wire-load estimates, so the difference is the
+drawn wiring. The asleep current, the TC of vref and the wake time did not move.
+
+| Figure (bench)                          | Extracted, tt / ss_cold / ff_hot | Schematic, tt / ss_cold / ff_hot |
+|-----------------------------------------|----------------------------------|----------------------------------|
+| Average current (whole), uA             | 6.81 / 5.39 / 8.80               | 7.04 / 5.60 / 9.11               |
+| vref excursion in a conversion, mV      | 0.88 / 0.69 / 1.17               | 0.63 / 0.49 / 0.81               |
+| Start-up, 1 us ramp (startup), us       | 719 / 856 / 605                  | 679 / 814 / 567                  |
+| Start-up, 1 ms ramp (startup), us       | 476 / 680 / 315                  | 433 / 621 / 274                  |
+| Core loop phase margin (loop), deg      | 67.1 / 68.1 / 66.3               | 68.2 / 69.1 / 67.5               |
+| Buffer phase margin (buffer), deg       | 86.97 / 86.57 / 88.12            | 80.88 / 79.57 / 83.27            |
+| Ladder top TC (tc), ppm/C               | 18.0 / 18.8 / 17.0               | 17.0 / 17.7 / 16.1               |
+| Ladder top line (tc), mV/V              | 2.27 / 2.36 / 2.36               | 2.28 / 2.38 / 2.38               |
+
+The five-sample run of the codes bench (`make codes5`, tt, core extracted) gave no wrong code in any sample, with
+the awake vtop of the samples between 1222.7 and 1235.8 mV (sigma 5.28 mV).
+
 The areas of the drawn cells (`CELL.area_um2`) are 147 um2 for bg_startup, 72 784 um2 for bg_core and 6 881 um2
 for ref_buf. The model (fine-range DNL yield, model agreement) and the logic flow (routing and slack) are not built
 yet, so their rows stand in `signoff/pending` and the verdict is SIGNOFF OPEN.
