@@ -9,12 +9,16 @@ VENV    := build/venv
 GDS     := build/gds
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all logic venv layout plots tables demo crossings terms codes5 test unit signoff pending clean
+.PHONY: all logic flow venv layout plots datasheet-runs curves tables demo crossings terms codes5 test unit signoff pending clean
 
 all: logic layout
 
 # ---- conversion control -------------------------------------------------------
 logic: $(LOGIC)/ctrl.spice
+
+# Stock OpenROAD flow of ctrl into build/flow (CI runs it as the bench flow)
+flow:
+	$(PYTHON) logic/flow.py
 
 $(LOGIC)/ctrl_synth.v $(LOGIC)/ctrl_synth.json: rtl/ctrl.sv logic/synth.tcl
 	mkdir -p $(LOGIC)
@@ -38,6 +42,35 @@ layout: $(VENV)/.stamp
 
 plots: layout
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/plots
+
+# ---- datasheet curves (outside CI) ---------------------------------------------
+# The runs that doc/plots/curves.py reads, one target each so that make -j runs
+# them side by side. Core extracted, as in CI.
+PLOTENV := build/plotenv
+SIM     := signoff sim signoff/backuprailgauge.toml
+SHEET_RUNS := sheet-tc sheet-whole sheet-codes sheet-startup sheet-model
+.PHONY: $(SHEET_RUNS)
+
+datasheet-runs: $(SHEET_RUNS)
+
+sheet-tc: logic layout
+	$(SIM) tc --corner tt,ss_cold,ff_hot
+sheet-whole: logic layout
+	$(SIM) whole --corner tt
+sheet-codes: logic layout
+	$(SIM) codes --corner tt
+sheet-startup: logic layout
+	$(SIM) startup --corner tt
+sheet-model: logic layout
+	$(SIM) model --corner tt
+
+$(PLOTENV)/.stamp:
+	/usr/bin/python3 -m venv --system-site-packages $(PLOTENV)
+	$(PLOTENV)/bin/pip install matplotlib==3.10.8
+	touch $@
+
+curves: $(PLOTENV)/.stamp
+	$(PLOTENV)/bin/python doc/plots/curves.py
 
 # ---- sizing tables (committed, slow) -------------------------------------------
 tables:

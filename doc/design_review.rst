@@ -56,7 +56,8 @@ its fix and the test or run that now covers it. A case that no run covers yet sa
      - vtop sits about 20 mV below vref, so centres placed from vref read fine codes one high.
      - Blocks conversion
      - Every bench places its centres from the measured vtop.
-     - whole and codes benches measure vtop awake in a first run. The model comparison is not built yet.
+     - whole bench measures vtop awake in a first run, codes follows the live vtop. The model bench sets the
+       model's vtop against the transistors' (``ladder_top_error_mv``) at every corner.
    * - R7
      - An ungated ctrl spends 0.4 to 0.8 uA asleep on its clock.
      - Degrades asleep current
@@ -83,7 +84,7 @@ its fix and the test or run that now covers it. A case that no run covers yet sa
      - Blocks fine DNL
      - comp_p pair devices about 30 um2, comp_n about 10 um2.
      - latch bench with 30 mismatch samples at tt, run by hand (3.14 mV sigma for comp_p, 2.17 mV for comp_n,
-       no wrong decision). The model's DNL yield, which will hold this in CI, is not built yet.
+       no wrong decision). offset bench in CI, and the model's fine DNL yield at every corner.
    * - R12
      - Two flops sampled range at one edge, so a code could be reported in the wrong range.
      - Silent wrong range
@@ -143,8 +144,8 @@ following table.
      - Degrades transition accuracy
      - None needed. The threshold of one comparator of each type in the bank moved by 1 mV at most against the
        same comparator alone, below a tenth of a fine LSB (3.75 mV).
-     - kick bench at tt, ss_cold and ff_hot, run by hand and in the crossing record. No row holds the shift
-       until the model takes it as a parameter.
+     - kick bench at tt, ss_cold and ff_hot, run by hand and in the crossing record. The model bench measures
+       the shift again at every corner and adds it to each type's mean offset in the DNL yield.
    * - R17
      - The comparators' ``vref`` pin is a ladder tap and their ``en`` pin a bias line.
      - Degrades readability
@@ -202,4 +203,5 @@ were read against the first cut's decks and measured run times. The findings are
        0.22 LSB.
      - Blocks the model's fault
      - The model will fit every tap fraction and each type's mean offset and sigma.
-     - Not covered yet. The model and its fault are not built, and stand in signoff/pending.
+     - model bench fits all 30 tap fractions and each type's mean and sigma. Planted fault
+       fine_selector_next_tap (spec:fine_dnl), and unit tests of a 0.3 and a 0.1 LSB slip.

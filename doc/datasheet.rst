@@ -1,0 +1,274 @@
+..
+   --------------------------------------------------------------------------
+   datasheet.rst   backuprailgauge datasheet
+   --------------------------------------------------------------------------
+
+backuprailgauge: 4-bit two-range storage-rail monitor
+======================================================
+
+backuprailgauge measures the storage rail of an energy-harvesting power-management chip in SKY130. A sub-threshold
+bandgap runs at all times and draws about 0.3 uA. On a rising edge of ``en`` the conversion control wakes a unity
+buffer, a 32-segment ladder and fifteen comparators, takes one sample within 8 us and puts them back to sleep. The
+full range spans 0 to the buffered reference vtop (about 1.23 V) in 16 codes, and the fine range spans its upper
+half in 16 codes of half the size. The rail reaches the input through the harvester's divider of about 100 kOhm.
+The supply is 1.62 to 1.98 V and the temperature 0 to 70 C. There is no trim.
+
+Every figure below names the run that gave it and whether it came from the model, the schematic or the extracted
+layout. "Core extracted" means that bg_core, bg_startup and ref_buf were simulated as extracted from their drawn
+layout, and the ladder, the comparators and the control's gate netlist as schematics. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C).
+
+1 Block diagram
+---------------
+
+The converter is built from the blocks shown below.
+
+.. code-block:: text
+
+    always on                                   awake only (wake from ctrl)
+
+    bg_startup --pg--+                          +-- ladder: 32 segments from vss to vtop ------+
+    bg_core ---------+--vref--> ref_buf --vtop->|   comparator k selects tap 2k (full range)   |
+      pnp 1:8, 5T OTA          ibias -> (en)    |   or tap 16+k (fine range)                   |
+                               vbn, vbp         +---------------------+------------------------+
+                                                                      | r1 .. r15
+    vin --[100 kOhm]--> comp_p x 8, comp_n x 7: preamp, StrongARM, SR latch
+                                                                      | q1 .. q15
+    clk rst_n en range cont --> ctrl (sky130_fd_sc_hd, clock-gated) --> code[3:0] range_q valid busy
+
+The bandgap forces Vref = Vbe1 + (R2/R3) Vt ln 8 with a five-transistor OTA, and a DC start-up circuit pulls its
+PMOS gates low while vref is low. The buffer is a single NMOS-input stage whose feedback input is a Kelvin sense of
+the ladder top. Comparators 1 to 8 (PMOS input) and 9 to 15 (NMOS input) each have a resistively loaded
+preamplifier, a StrongARM latch and an SR latch. The control counts the ones of the fifteen decisions.
+
+2 Ports
+-------
+
+The ports of the top level ``backuprailgauge`` are listed in the following table.
+
+=============== ========= ===========================================================================
+Port            Direction Function
+=============== ========= ===========================================================================
+vdd, vss        supply    1.62 to 1.98 V
+vin             input     rail through a divider of about 100 kOhm
+clk             input     1 MHz clock, free-running
+rst_n           input     asynchronous reset, active low, released on the clock
+en              input     a rising edge starts one conversion; edges while busy are ignored
+range           input     0 for the full range, 1 for the fine range
+cont            input     1 holds the converter awake and registers a code at every clock edge
+code0 .. code3  output    code, code0 the least significant bit
+range_q         output    range of the conversion under way or of the code shown
+valid           output    falls at cycle 0 of a conversion and rises with the new code
+busy            output    high from cycle 0 until the code is registered
+=============== ========= ===========================================================================
+
+3 Ranges and code thresholds
+----------------------------
+
+Comparator k (k = 1 to 15) compares vin with tap 2k of the ladder in the full range and with tap 16 + k in the
+fine range, and the code is the number of comparators whose input is above their tap. The threshold of code k is
+therefore k/16 of vtop in the full range and (16 + k)/32 of vtop in the fine range. Code 0 covers every input
+below the first threshold, including 0 V, and code 15 every input above the last, including inputs above vtop.
+The thresholds are given in the following table, as fractions of vtop and in volts at tt's vtop of 1228.5 mV
+(codes bench at tt, core extracted). The measured thresholds differ from these by each comparator's offset and by
+the tap errors (section 8).
+
+====== ============ ============ ============ ============
+Code   Full, x vtop Full, mV     Fine, x vtop Fine, mV
+====== ============ ============ ============ ============
+1      1/16         76.8         17/32        652.6
+2      2/16         153.6        18/32        691.0
+3      3/16         230.3        19/32        729.4
+4      4/16         307.1        20/32        767.8
+5      5/16         383.9        21/32        806.2
+6      6/16         460.7        22/32        844.6
+7      7/16         537.5        23/32        883.0
+8      8/16         614.2        24/32        921.4
+9      9/16         691.0        25/32        959.8
+10     10/16        767.8        26/32        998.2
+11     11/16        844.6        27/32        1036.5
+12     12/16        921.4        28/32        1074.9
+13     13/16        998.2        29/32        1113.3
+14     14/16        1074.9       30/32        1151.7
+15     15/16        1151.7       31/32        1190.1
+====== ============ ============ ============ ============
+
+The full-range LSB is vtop/16 (76.8 mV at tt) and the fine-range LSB vtop/32 (38.4 mV).
+
+.. image:: plots/transfer.png
+
+*Code against vin at tt. The staircase is the model's, with the parameters fitted by the model bench at tt; the
+points are the codes read by the codes bench at the 16 centres of each range (core extracted).*
+
+4 Timing
+--------
+
+A conversion runs on the rising edges of the 1 MHz clock as given in the following table. Cycle 0 is the third
+rising edge after ``en`` rises.
+
+======== ==========================================================================================
+Cycle    Action
+======== ==========================================================================================
+-2, -1   en passes a two-flop synchroniser
+0        range is sampled into range_q and the selectors, wake and busy rise, valid falls
+1 to 3   buffer, ladder, bias lines and preamplifiers settle
+4        the comparators are strobed in the clock's high half and their SR latches hold the result
+5        the code is registered, valid rises, wake and busy fall
+======== ==========================================================================================
+
+With ``en`` rising just after a clock edge, valid rises 7.98 us after it at every corner (whole bench, core
+extracted), against a limit of 10 us. The controller must wait for the rising edge of valid, because valid stays
+high from the previous conversion until cycle 0. A change of ``en`` or ``range`` during a conversion takes effect at
+the next one.
+
+With ``cont`` high the converter stays awake, strobes in every cycle and registers a code at every clock edge. A
+change of ``range`` in that mode suppresses the next strobe and drops valid for five cycles while the taps and the
+comparators settle.
+
+5 Supply current and energy
+---------------------------
+
+The supply currents from the whole bench of the CI run (core extracted) are given in the following table. The
+average is taken from the rising edge of ``en`` to the fall of busy.
+
+================================= ========= ========= ========= ==============
+Current                           tt        ss_cold   ff_hot    Limit
+================================= ========= ========= ========= ==============
+Asleep, bandgap running (uA)      0.308     0.260     0.404     1.5 (0.8)
+Averaged, en to sleep (uA)        6.81      5.39      8.80      10
+================================= ========= ========= ========= ==============
+
+In the whole bench at tt run for this datasheet (``make datasheet-runs``, core extracted, figures printed by
+``make curves``), the current while busy is high averaged 10.65 uA. One conversion from sleep draws 97.9 pJ from the supply, of which
+93.4 pJ is above the asleep draw.
+
+.. image:: plots/supply_current.png
+
+*Supply current over a full-range conversion from sleep, whole bench at tt, core extracted. The grey lines mark en
+and the return to sleep.*
+
+6 Reference and full scale
+--------------------------
+
+vref is the bandgap's output and vtop, the buffered ladder top, is the converter's full scale. The figures are
+given in the following table (CI run, core extracted, unless the line says otherwise).
+
+=========================================================== ========= ========= ========= =========
+Figure                                                      tt        ss_cold   ff_hot    Limit
+=========================================================== ========= ========= ========= =========
+vref (tc bench, corner supply), mV                          1240.2    1241.6    1237.3
+vtop (codes bench), mV                                      1228.5
+vref TC, box over 0 to 70 C, worst supply (tc), ppm/C       9.23      9.57      9.04      120
+vtop TC, box over 0 to 70 C, worst supply (tc), ppm/C       18.0      18.8      17.1      20 (aim)
+vref line, 1.62 to 1.98 V (vref), mV/V                      0.75                          1 (aim)
+vtop line, 1.62 to 1.98 V (tc), mV/V                        2.27      2.36      2.36      2 (aim)
+vref sigma, 30 mismatch samples (vref), mV                  4.17                          10
+vtop spread, 5 mismatch samples (codes), mV                 1222.7 to 1235.8
+=========================================================== ========= ========= ========= =========
+
+The ladder top's line regulation misses its aim of 2 mV/V, as the reference buffer and ladder design notes
+(section 10) record.
+
+.. image:: plots/reference_drift.png
+
+*vref (solid) and vtop (dashed) over 0 to 70 C at each corner's supply, tc bench, core extracted.*
+
+7 Start-up and stability
+------------------------
+
+After the supply ramps, vref settles within 1 mV of its final value in the times given in the following table
+(startup bench of the CI run, core extracted). The phase margins come from Tian's method at the ports where the
+loops close (loop and buffer benches of the CI run, core extracted).
+
+========================================== ========= ========= ========= =============
+Figure                                     tt        ss_cold   ff_hot    Limit
+========================================== ========= ========= ========= =============
+Start-up after a 1 us ramp, us             719       856       605       1000
+Start-up after a 1 ms ramp, us             476       680       315       1000
+Core loop phase margin, deg                67.1      68.1      66.3      at least 45
+Buffer phase margin, deg                   86.97     86.57     88.12     at least 45
+Buffer settling from wake, us              3.20      3.81      2.72
+========================================== ========= ========= ========= =============
+
+At the crossing corners the slowest start-up was 973 us (ff, 1.98 V, 70 C with high R and C), recorded in the
+crossing corners record.
+
+.. image:: plots/startup.png
+
+*vref after a 1 us and a 1 ms supply ramp at tt, startup bench, core extracted.*
+
+8 Linearity and noise (model)
+-----------------------------
+
+The model bench fits the model to block runs made at the same corner and draws 20,000 converters with a fixed
+seed (converter model notes). The fitted parameters and the model's figures of ``signoff sim
+signoff/backuprailgauge.toml model --corner tt,ss_cold,ff_hot`` (core extracted, ladder and comparators schematic)
+are given in the following table.
+
+===================================== =========== =========== =========== =============
+Figure                                tt          ss_cold     ff_hot      Limit
+===================================== =========== =========== =========== =============
+Fine-range DNL yield, 20,000 draws    1           1           0.99995     at least 0.95
+Model vtop against transistors, mV    0.0050      0.0019      0.0010      at most 2
+Model vtop, mV                        1227.70     1228.43     1225.24
+Buffer offset, mV                     -0.094      -0.452      0.185
+Buffer output resistance, kOhm        20.07       22.85       17.62
+Ladder resistance, kOhm               1991.2      2202.7      1766.2
+Segment sigma, %                      0.215       0.215       0.215
+comp_p offset mean and sigma, mV      0.88, 2.73  0.81, 2.87  1.44, 2.95
+comp_n offset mean and sigma, mV      -0.94, 2.34 -0.75, 2.27 -1.00, 2.56
+Kickback shift, comp_p and comp_n, mV -1, 1       -1, 1       -1, 1
+vtop noise estimate, uV rms           505         479         535
+===================================== =========== =========== =========== =============
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the output noise of the core and the
+buffer from ``.noise`` is integrated from 1 Hz up to the noise bandwidth of the faster preamplifier. Most of it is
+flicker noise of the core below 1 kHz, which a conversion sees as a slow shift of the full scale, and which moves
+no code width. The kickback shift is resolved in 1 mV steps.
+
+9 Conversion control
+--------------------
+
+The control is synthesised to sky130_fd_sc_hd and simulated at transistor level in every whole-circuit bench. Its
+placed and routed timing from the kit's stock OpenROAD flow with a 1 MHz clock and a 5 % derate (flow bench of
+the CI run) is given in the following table.
+
+=========================================== ========== =============
+Figure                                      Value      Limit
+=========================================== ========== =============
+Detailed-route violations                   0          0
+Derate, %                                   5          at least 5
+Setup slack, slow corner (ss, 100 C), ns    793.67     at least 0
+Hold slack, slow corner, ns                 0.530      at least 0
+Setup slack, fast corner (ff, -40 C), ns    798.02     at least 0
+Hold slack, fast corner, ns                 0.102      at least 0
+=========================================== ========== =============
+
+10 Area
+-------
+
+The areas are given in the following table. bg_core, bg_startup and ref_buf are drawn, and their areas are the
+ones that signoff reports. The control's is the die of its routed block in the flow bench. The ladder and the
+comparators are not drawn, so their areas are estimates: the sum of their device areas in the schematic, times the
+drawn-to-device ratio of bg_core (2.8, resistor arrays) at the low end and of ref_buf (8.7, small devices) at the
+high end. ``make curves`` prints both (doc/plots/curves.py). The total is 180 000 to 390 000 um2.
+
+================= ================= ====================================
+Cell              Area, um2         Source
+================= ================= ====================================
+bg_core           72 784            drawn (CELL.area_um2)
+bg_startup        147               drawn (CELL.area_um2)
+ref_buf           6 881             drawn (CELL.area_um2)
+ctrl              4 733             die of the stock flow's routed block
+ladder            8 100 to 25 200   estimate
+comp_p, 8 of them 37 600 to 117 400 estimate
+comp_n, 7 of them 40 400 to 126 000 estimate
+================= ================= ====================================
+
+.. image:: plots/bg_core.png
+
+.. image:: plots/bg_startup.png
+
+.. image:: plots/ref_buf.png
+
+*bg_core, bg_startup and ref_buf as drawn by layout/core.py (``make plots``).*

@@ -46,6 +46,11 @@ the specification sets at typical alone show only tt. tc gives the worst of its 
 | comp_n offset sigma, two samples (offset), mV | 4, own row    | 2.24, 2.05 | 2.06, 2.16 | 2.16, 2.26 |
 | Ladder top TC (tc), ppm/C                     | 20, stretch   | 18.0       | 18.8       | 17.1       |
 | Ladder top line (tc), mV/V                    | 2, stretch    | 2.27       | 2.36       | 2.36       |
+| Fine-range DNL yield (model)                  | at least 0.95 | 1          | 1          | 0.99995    |
+| Model ladder top against transistors, mV      | 2             | 0.0050     | 0.0019     | 0.0010     |
+| Route violations, control (flow)              | 0             | 0          |            |            |
+| Setup slack slow, fast (flow), ns             | at least 0    | 793.67, 798.02 |        |            |
+| Hold slack slow, fast (flow), ns              | at least 0    | 0.530, 0.102 |          |            |
 
 The whole bench also gives an asleep current of 0.260 uA at ss_cold and 0.404 uA at ff_hot, an average current
 of 5.39 and 8.80 uA there, and a largest vref excursion during a conversion of 0.88, 0.69 and 1.17 mV. In the
@@ -74,8 +79,10 @@ The five-sample run of the codes bench (`make codes5`, tt, core extracted) gave 
 the awake vtop of the samples between 1222.7 and 1235.8 mV (sigma 5.28 mV).
 
 The areas of the drawn cells (`CELL.area_um2`) are 147 um2 for bg_startup, 72 784 um2 for bg_core and 6 881 um2
-for ref_buf. The model (fine-range DNL yield, model agreement) and the logic flow (routing and slack) are not built
-yet, so their rows stand in `signoff/pending` and the verdict is SIGNOFF OPEN.
+for ref_buf. The model's parameters at each corner are in the converter model notes (section 3), and the flow's
+settings in the conversion control notes (section 5). The flow rows sit at one corner because the flow runs its
+own slow and fast Liberty corners with a 5 % derate. The datasheet, doc/datasheet.rst, gives the ranges, timing,
+currents and curves.
 
 ## 2 Ports
 
@@ -135,8 +142,9 @@ the drift terms of the ladder top on the schematic.
 ## 4 Tools
 
 The project needs the sign-off command `signoff`, which is installed on the build machine, together with ngspice,
-Yosys (with `read_slang`), Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. gdstk is
-installed from PyPI into `build/venv` by `make`. `signoff run` ends with one verdict line, and only SIGNOFF PASS
+Yosys (with `read_slang`), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`
+(with OpenROAD and OpenSTA), numpy and the sky130A kit under `$PDK_ROOT`. gdstk is installed from PyPI into
+`build/venv` by `make`, and matplotlib into `build/plotenv` by `make curves`. `signoff run` ends with one verdict line, and only SIGNOFF PASS
 is signed off. Rows not met yet stand in `signoff/pending` with their reasons, and make the verdict SIGNOFF OPEN.
 
 ## 5 Commands
@@ -149,6 +157,11 @@ into `build/gds`.
 
 `make demo` runs the whole-converter bench at the typical corner and prints its codes, times and currents.
 
-`make plots` writes the layout views in doc/plots. `make crossings` runs the crossing corners, `make codes5` the
+`make flow` places and routes the conversion control with the stock OpenROAD flow into `build/flow`, as the
+bench `flow` does in CI.
+
+`make plots` writes the layout views in doc/plots. `make -j5 datasheet-runs` makes the runs that the datasheet's
+curves come from, and `make curves` then writes those curves into doc/plots and prints the figures that the
+datasheet quotes from the same runs. `make crossings` runs the crossing corners, `make codes5` the
 code centres with five mismatch samples, and `make terms` the drift terms of the ladder top. None of them is run
 by CI.
