@@ -49,14 +49,21 @@ the specification sets at typical alone show only tt. tc gives the worst of its 
 | Fine-range DNL yield (model)                  | at least 0.95 | 1          | 1          | 0.99995    |
 | Model ladder top against transistors, mV      | 2             | 0.0050     | 0.0019     | 0.0010     |
 | Route violations, control (flow)              | 0             | 0          |            |            |
-| Setup slack slow, fast (flow), ns             | at least 0    | 793.67, 798.02 |        |            |
-| Hold slack slow, fast (flow), ns              | at least 0    | 0.530, 0.102 |          |            |
+| Setup slack, slow and fast (flow), ns         | at least 0    | 793.7, 798.0 |          |            |
+| Hold slack, slow and fast (flow), ns          | at least 0    | 0.530, 0.102 |          |            |
 
 The whole bench also gives an asleep current of 0.260 uA at ss_cold and 0.404 uA at ff_hot, an average current
 of 5.39 and 8.80 uA there, and a largest vref excursion during a conversion of 0.88, 0.69 and 1.17 mV. In the
 same run the buffer settled within 3.20, 3.81 and 2.72 us of wake. The 8 crossing corners gave no wrong code either
-(doc/crossings.rst). That `.ci/run` took 29.5 minutes of wall time and 165 CPU-minutes on 8 cores. The ladder top's line is above its 2 mV/V aim and is listed in `signoff/pending`. The kick
-bench shifted a comparator's threshold in the bank by 1 mV at most at tt, ss_cold and ff_hot.
+(doc/crossings.rst). The kick bench shifted a comparator's threshold in the bank by 1 mV at most at tt, ss_cold
+and ff_hot. The ladder top's line is above its 2 mV/V aim, a stretch row of the project's own, and is listed in
+`signoff/pending`.
+
+All four configurations ended SIGNOFF PASS in that run, and the converter's three planted faults were caught
+(startup_sense_open, encoder_priority and fine_selector_next_tap, which the model's yield sees at 0 at every
+corner). The run took 34.8 minutes of wall time and 192 CPU-minutes on 8 cores, over the 30 minutes and about
+155 CPU-minutes aimed at. The five codes runs take about 90 of those CPU-minutes, and the two mismatch samples
+start only once the locked rows' runs have taken their cores.
 
 The rows that moved when the core was drawn are set against the bare schematics of bg_core, bg_startup and
 ref_buf in the following table (extracted from the CI run above, schematic from `signoff sim
