@@ -179,8 +179,9 @@ were read against the first cut's decks and measured run times. The findings are
      - Offsets from one deck of 16 instances of each type, each threshold searched to 1 mV in six strobes, two mismatch samples of
        codes in CI and five outside it, the analog configurations side by side, codes and whole at 25 minutes.
      - wall and CPU minutes of each ``.ci/run``: 29.5 minutes and 165 CPU-minutes on 8 cores with the drawn
-       core, and 34.8 minutes and 192 CPU-minutes with the model, its fault and the flow added. Both are over
-       the aim, the second by about a quarter.
+       core, and 34.8 minutes and 192 CPU-minutes with the model, its fault and the flow added (a second run of
+       the same design took 37.6 minutes and 216 CPU-minutes). Both are over the aim, the second by about a
+       quarter.
    * - R20
      - startup_sense_open patched only the schematic of bg_startup, which the benches no longer simulate once
        it is drawn.

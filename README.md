@@ -63,7 +63,9 @@ All four configurations ended SIGNOFF PASS in that run, and the converter's thre
 (startup_sense_open, encoder_priority and fine_selector_next_tap, which the model's yield sees at 0 at every
 corner). The run took 34.8 minutes of wall time and 192 CPU-minutes on 8 cores, over the 30 minutes and about
 155 CPU-minutes aimed at. The five codes runs take about 90 of those CPU-minutes, and the two mismatch samples
-start only once the locked rows' runs have taken their cores.
+start only once the locked rows' runs have taken their cores. A second clean-clone run, with the codes mismatch
+row placed ahead of the offset rows, took 37.6 minutes and 216 CPU-minutes with every run about a tenth slower,
+and its samples started only 15 s earlier, so the rows keep their first order.
 
 The rows that moved when the core was drawn are set against the bare schematics of bg_core, bg_startup and
 ref_buf in the following table (extracted from the CI run above, schematic from `signoff sim
