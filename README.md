@@ -81,7 +81,7 @@ drawn wiring. The asleep current, the TC of vref and the wake time did not move.
 | Start-up, 1 ms ramp (startup), us       | 476 / 680 / 315                  | 433 / 621 / 274                  |
 | Core loop phase margin (loop), deg      | 67.1 / 68.1 / 66.3               | 68.2 / 69.1 / 67.5               |
 | Buffer phase margin (buffer), deg       | 86.97 / 86.57 / 88.12            | 80.88 / 79.57 / 83.27            |
-| Ladder top TC (tc), ppm/C               | 18.0 / 18.8 / 17.0               | 17.0 / 17.7 / 16.1               |
+| Ladder top TC, corner supply (tc), ppm/C | 18.0 / 18.8 / 17.0              | 17.0 / 17.7 / 16.1               |
 | Ladder top line (tc), mV/V              | 2.27 / 2.36 / 2.36               | 2.28 / 2.38 / 2.38               |
 
 The five-sample run of the codes bench (`make codes5`, tt, core extracted) gave no wrong code in any sample, with
@@ -153,8 +153,8 @@ the drift terms of the ladder top on the schematic.
 The project needs the sign-off command `signoff`, which is installed on the build machine, together with ngspice,
 Yosys (with `read_slang`), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`
 (with OpenROAD and OpenSTA), numpy and the sky130A kit under `$PDK_ROOT`. gdstk is installed from PyPI into
-`build/venv` by `make`, and matplotlib into `build/plotenv` by `make curves`. `signoff run` ends with one verdict line, and only SIGNOFF PASS
-is signed off. Rows not met yet stand in `signoff/pending` with their reasons, and make the verdict SIGNOFF OPEN.
+`build/venv` by `make`, and matplotlib into `build/plotenv` by `make curves`. `signoff run` ends with one verdict
+line, and only SIGNOFF PASS is signed off. Rows not met yet stand in `signoff/pending` with their reasons, and make the verdict SIGNOFF OPEN.
 
 ## 5 Commands
 
