@@ -9,7 +9,7 @@ VENV    := build/venv
 GDS     := build/gds
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all logic flow venv layout plots datasheet-runs curves tables demo crossings terms codes5 test unit signoff pending clean
+.PHONY: all logic flow venv layout plots datasheet-runs curves tables demo crossings grid terms codes5 test unit signoff pending clean
 
 all: logic layout
 
@@ -103,6 +103,26 @@ crossings: logic layout
 	    echo "exit status $$?" >> build/crossings/$$bench.log; \
 	done
 	$(PYTHON) signoff/outside/table.py build/crossings
+
+# ---- corner grid (outside CI) -------------------------------------------------
+# The forty corners of signoff/outside/grid.toml for the start-up, the core
+# loop and the buffer's wake, one bench at a time. tc sweeps supply and
+# temperature itself, so it runs at the ten process and R-and-C pairs alone.
+GRID_FILE    := signoff/outside/grid.toml
+GRID_CORNERS := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('$(GRID_FILE)', 'rb'))['corner']))")
+GRID_TC      := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('$(GRID_FILE)', 'rb'))['corner'] if c['name'].endswith(('_lv_cold_rclow', '_lv_cold_rchigh'))))")
+GRID_BENCHES := startup loop buffer tc
+
+grid: logic layout
+	mkdir -p build/grid
+	@for bench in $(GRID_BENCHES); do \
+	    corners=$(GRID_CORNERS); \
+	    case $$bench in tc) corners=$(GRID_TC);; esac; \
+	    echo "== signoff sim $(GRID_FILE) $$bench --corner $$corners"; \
+	    signoff sim $(GRID_FILE) $$bench --corner $$corners > build/grid/$$bench.log 2>&1; \
+	    echo "exit status $$?" >> build/grid/$$bench.log; \
+	done
+	$(PYTHON) signoff/outside/table.py build/grid $(GRID_BENCHES)
 
 # Code centres with the whole bank under mismatch, five samples at typical
 codes5: logic layout

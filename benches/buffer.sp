@@ -1,19 +1,27 @@
-buffer: reference buffer loaded by the ladder and fifteen comparators
+buffer: reference buffer on the bandgap, loaded by the ladder and fifteen comparators
 * ----------------------------------------------------------------------------
 * buffer.sp   buffer stability, wake settling and offset
 * ----------------------------------------------------------------------------
+.include cells/bg_core.spice
+.include cells/bg_startup.spice
 .include cells/ref_buf.spice
 .include cells/ladder.spice
 .include cells/comp_p.spice
 .include cells/comp_n.spice
+.include cells/backuprailgauge.spice
 
-* ---- Supplies and reference ----
+* ---- Supplies ----
 * The buffer has its own supply source, so its current is read apart from the
-* ladder and the comparators.
+* core, the ladder and the comparators.
 vsup   vdd    0      {vdd}
 vsbuf  vddb   0      {vdd}
-vbg    vin    0      1.2
-iib    vdd    ib     20n
+
+* ---- Bandgap ----
+* The core and its start-up drive vin and ibias as in the top level. The
+* transient starts from the operating point asleep, so the core has settled
+* when the buffer wakes 2 us later.
+xcore  vdd 0 vin pg pg ib bg_core
+xstart vdd 0 vin pg bg_startup
 
 * ---- Digital controls ----
 * DC values serve the operating point (en high, fine low). The transient starts
@@ -32,21 +40,14 @@ xlad   vdd 0 vtop fine r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 ladder
 * ---- Comparators ----
 vcm    cms    0      0.6
 rsrc   cms    vcmp   100k
-xc1    vdd 0 vcmp r1  vbp clk q1  comp_p
-xc2    vdd 0 vcmp r2  vbp clk q2  comp_p
-xc3    vdd 0 vcmp r3  vbp clk q3  comp_p
-xc4    vdd 0 vcmp r4  vbp clk q4  comp_p
-xc5    vdd 0 vcmp r5  vbp clk q5  comp_p
-xc6    vdd 0 vcmp r6  vbp clk q6  comp_p
-xc7    vdd 0 vcmp r7  vbp clk q7  comp_p
-xc8    vdd 0 vcmp r8  vbp clk q8  comp_p
-xc9    vdd 0 vcmp r9  vbn clk q9  comp_n
-xc10   vdd 0 vcmp r10 vbn clk q10 comp_n
-xc11   vdd 0 vcmp r11 vbn clk q11 comp_n
-xc12   vdd 0 vcmp r12 vbn clk q12 comp_n
-xc13   vdd 0 vcmp r13 vbn clk q13 comp_n
-xc14   vdd 0 vcmp r14 vbn clk q14 comp_n
-xc15   vdd 0 vcmp r15 vbn clk q15 comp_n
+xbank  vdd 0 vcmp r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 vbn vbp clk
++      q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 comp_bank
+
+* ---- Wire load estimate ----
+* block-to-block routes of the top level
+cvref  vin    0      20f
+cvtop  vtop   0      30f
+cibias ib     0      10f
 
 * ---- Tian probe ----
 * The probe joins the buffer output vtop to its feedback input fb
@@ -61,7 +62,8 @@ set wr_vecnames
 * ---- Wake settling ----
 tran 2n 14u
 echo "wake 2.003e-6" > buffer_plan.txt
-wrdata buffer_wake.txt v(vtop) v(r3)
+echo "clock 1e-6" >> buffer_plan.txt
+wrdata buffer_wake.txt v(vtop) v(r3) v(vin)
 meas tran ibuf_wake avg i(vsbuf) from=10u to=14u
 meas tran ibuf_sleep avg i(vsbuf) from=1u to=1.9u
 let buf_awake_ua = -ibuf_wake * 1e6

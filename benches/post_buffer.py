@@ -12,12 +12,24 @@ from measure_analog import (complex_column, gain_db, plan_line, read_point, sett
 
 BAND_V = 1e-3
 
+# The control raises wake on the clock edge of cycle 0 and strobes in the high
+# half that follows the edge of cycle 4.
+STROBE_CYCLES = 4
+
 
 def wake_settling(wave, plan):
     """Time after the wake edge until both vtop and tap 3 stay in their band."""
     time = wave["time"]
     wake = plan_line(plan, "wake", 1)[0]
     return max(settling_time(time, column(wave, name), wake, BAND_V) for name in ("v(vtop)", "v(r3)"))
+
+
+def strobe_time(plan):
+    """Time after the wake edge at which the control's first strobe rises."""
+    period = plan_line(plan, "clock", 1)[0]
+    if period <= 0:
+        raise MeasureError(f"the clock period {period} is not positive")
+    return STROBE_CYCLES * period
 
 
 def loop_gain(wave):
@@ -36,7 +48,11 @@ def evaluate(wake_wave, plan, point, ac_wave):
         if name not in point:
             raise MeasureError(f"the operating point has no {name}")
     gains = loop_gain(ac_wave)
-    results = {"settle_us": wake_settling(wake_wave, plan) * 1e6,
+    settle_us = wake_settling(wake_wave, plan) * 1e6
+    strobe_us = strobe_time(plan) * 1e6
+    results = {"settle_us": settle_us,
+               "strobe_us": strobe_us,
+               "strobe_margin_us": strobe_us - settle_us,
                "vtop_offset_mv": (point["v(vtop)"] - point["v(vin)"]) * 1e3,
                "dc_gain_db": gain_db(gains[0])}
     unity_hz, margin = unity_crossing(ac_wave["time"], gains)

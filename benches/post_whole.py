@@ -12,11 +12,27 @@ from measure import (MeasureError, average, column, crossings, extreme_deviation
 # the code is read this long after valid rises
 READ_DELAY = 200e-9
 
+# the return to sleep is judged on the current averaged over one clock period
+CLOCK_PERIOD = 1e-6
+ASLEEP_BAND = 0.10
+STEP = 20e-9
+
 
 def read_code(wave, when, vdd):
     time = wave["time"]
     bits = [logic_level(value_at(time, column(wave, f"v(code{k})"), when), vdd) for k in range(4)]
     return sum(bit << k for k, bit in enumerate(bits)), logic_level(value_at(time, column(wave, "v(range_q)"), when), vdd)
+
+
+def return_to_sleep(time, current, start, stop, asleep):
+    """First instant after start from which one clock period of current averages within the band of asleep."""
+    when = start
+    while when + CLOCK_PERIOD <= stop:
+        if abs(average(time, current, when, when + CLOCK_PERIOD) - asleep) <= ASLEEP_BAND * asleep:
+            return when
+        when += STEP
+    raise MeasureError(f"the supply current does not return to within {ASLEEP_BAND:.0%} of its asleep "
+                       f"{asleep * 1e6:.3f} uA between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
 
 
 def evaluate(wave, plan, vdd):
@@ -28,6 +44,7 @@ def evaluate(wave, plan, vdd):
     valid = column(wave, "v(valid)")
     busy = column(wave, "v(busy)")
     vref = column(wave, "v(xdut.vref)")
+    wake = column(wave, "v(xdut.wake)")
 
     for key in ("sleep", "conversion"):
         if key not in plan:
@@ -39,7 +56,8 @@ def evaluate(wave, plan, vdd):
     if len(starts) != len(conversions):
         raise MeasureError(f"{len(starts)} rising edges of en after the sleep window, {len(conversions)} planned")
 
-    results = {"i_sleep_ua": average(time, current, sleep_from, sleep_to) * 1e6}
+    asleep = average(time, current, sleep_from, sleep_to)
+    results = {"i_sleep_ua": asleep * 1e6}
     errors = 0
     wake_times = []
     excursions = []
@@ -49,7 +67,18 @@ def evaluate(wave, plan, vdd):
         falls = crossings(time, busy, half, rising=False, start=t_en, stop=window_end)
         t_sleep = falls[0] if falls else window_end
         if index == 0:
-            results["i_avg_ua"] = average(time, current, t_en, t_sleep) * 1e6
+            woken = crossings(time, wake, half, rising=True, start=t_en, stop=t_sleep)
+            if not woken:
+                raise MeasureError(f"wake does not rise between en at {t_en * 1e6:.3f} us and busy's fall")
+            t_asleep = return_to_sleep(time, current, t_sleep, window_end, asleep)
+            drawn = average(time, current, t_en, t_asleep)
+            results["i_avg_ua"] = drawn * 1e6
+            slept = crossings(time, wake, half, rising=False, start=woken[0], stop=window_end)
+            if not slept:
+                raise MeasureError(f"wake does not fall after it rose at {woken[0] * 1e6:.3f} us")
+            results["i_awake_ua"] = average(time, current, woken[0], slept[0]) * 1e6
+            results["energy_pj"] = (drawn - asleep) * (t_asleep - t_en) * vdd * 1e12
+            results["t_asleep_us"] = (t_asleep - t_en) * 1e6
         excursions.append(extreme_deviation(time, vref, t_en, t_sleep, value_at(time, vref, t_en)))
 
         if not rises or rises[0] + READ_DELAY > window_end:

@@ -21,7 +21,7 @@ whole converter, sleep current and two conversions from sleep
 .param vin_one   = {vtop_cal * (code_one + 0.5) / 16}
 .param vin_two   = {vtop_cal / 2 + vtop_cal * (code_two + 0.5) / 32}
 .param en_one    = {cal > 0.5 ? 2.02u : 25.02u}
-.param en_two    = {cal > 0.5 ? 60u : 35.02u}
+.param en_two    = {cal > 0.5 ? 60u : 38.02u}
 
 * KLU is twice as fast here. Keep reltol at 1e-4: at 1e-3 the steps across
 * clock edges grow to 0.5 ns and the kit flops capture wrongly.
@@ -42,13 +42,13 @@ xrst    rst_src 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
 ven     en_src  0   pwl(0 0 {en_one} 0 {en_one + 2n} {vdd} {en_one + 5u} {vdd} {en_one + 5.002u} 0
 +                       {en_two} 0 {en_two + 2n} {vdd} {en_two + 5u} {vdd} {en_two + 5.002u} 0)
 xen     en_src  0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
-vrange  range_src 0 pwl(0 0 34u 0 34.002u {vdd})
+vrange  range_src 0 pwl(0 0 37u 0 37.002u {vdd})
 xrange  range_src 0 0 vdrv vdrv range sky130_fd_sc_hd__buf_2
 vcont   cont_src 0  {cal * vdd}
 xcont   cont_src 0 0 vdrv vdrv cont sky130_fd_sc_hd__buf_2
 
 * ---- Rail divider, a 100 kOhm source -----------------------------------------
-vrail   rail    0   pwl(0 {vin_one} 34.5u {vin_one} 34.51u {vin_two})
+vrail   rail    0   pwl(0 {vin_one} 37.5u {vin_one} 37.51u {vin_two})
 rsource rail    vin 100k
 
 * ---- Converter ---------------------------------------------------------------
@@ -67,7 +67,7 @@ xl6     busy    0 0 vdrv vdrv nc6 sky130_fd_sc_hd__inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(en) v(vin) v(xdut.vref) v(xdut.vtop) v(valid) v(busy) v(range_q) v(code0) v(code1) v(code2) v(code3)
+save i(vdd) v(en) v(xdut.wake) v(vin) v(xdut.vref) v(xdut.vtop) v(valid) v(busy) v(range_q) v(code0) v(code1) v(code2) v(code3)
 
 * ---- Calibration: vtop awake ---------------------------------------------------
 tran 20n 12u
@@ -80,13 +80,13 @@ echo "vtop_mv = $&vtop_mv"
 alterparam cal = 0
 alterparam vtop_cal = $vtop_measured
 reset
-tran 20n 45u
+tran 20n 48u
 let isup = -i(vdd)
 echo "vtop $vtop_measured" > whole_plan.txt
 echo "sleep 5e-6 25e-6" >> whole_plan.txt
 echo "conversion 0 5" >> whole_plan.txt
 echo "conversion 1 10" >> whole_plan.txt
-wrdata whole_wave.txt isup v(en) v(vin) v(xdut.vref) v(valid) v(busy) v(range_q) v(code0) v(code1) v(code2) v(code3)
+wrdata whole_wave.txt isup v(en) v(xdut.wake) v(vin) v(xdut.vref) v(valid) v(busy) v(range_q) v(code0) v(code1) v(code2) v(code3)
 .endc
 
 .end

@@ -205,8 +205,10 @@ xmtb    tail   nbias  vss    vss   sky130_fd_pr__nfet_01v8  w=4   l=8   ad=1.16 
 xcc     pg     vdd    sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF, 60 deg at every corner
 
 * ---- vref decoupling -------------------------------------------------------
-* Holds vref while the buffer pair takes its gate charge at wake, so vref dips
-* under 1 mV. The cap sits outside the loop's negative path.
-xcv     vref   vss    sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8.2 pF, 4096 um2
+* Holds vref while the buffer pair takes its gate charge at wake. It sits on the
+* loop's positive path only, where Cv with R2 leaves a slow doublet in the
+* start-up: 8.2 pF held vref 1 mV off for 700 us after a fast ramp, 2 pF for
+* about 150 us, so it is kept at 2 pF and the buffer's vin is shielded instead.
+xcv     vref   vss    sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.05 pF, 1024 um2
 
 .ends bg_core

@@ -15,4 +15,12 @@ xns     sense  vref   vss    vss   sky130_fd_pr__nfet_01v8     w=0.42 l=8  ad=0.
 * ---- Injector --------------------------------------------------------------
 xni     pg     sense  vss    vss   sky130_fd_pr__nfet_01v8     w=0.42 l=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off leakage 1.8 pA at ff, 1.98 V, 70 C
 
+* ---- pg clamp --------------------------------------------------------------
+* The injector leaves pg 0.3 V under its final value and vref at the rail, and
+* the OTA alone then needs 250 us to pull pg back. This diode lifts pg to one
+* HVT threshold under vref while vref sits near vdd. Settled, it has 0.12 to
+* 0.62 V across it, far under its threshold, so it leaks no more than 0.1 mV
+* of vref.
+xpc     pg     pg     vref   vdd   sky130_fd_pr__pfet_01v8_hvt w=0.84 l=2  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clamp, body at vdd
+
 .ends bg_startup

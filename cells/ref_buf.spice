@@ -30,12 +30,12 @@ xma6   ns    ib1   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.2
 xma7   ns    ib1   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmac   ma    ibias ns    vss  sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58       ; cascode
 xmas   pa    en    ma    vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58       ; switch
-xmpa   pa    pa    vdd   vdd  sky130_fd_pr__pfet_01v8      w=4     l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58       ; L=2 halves the copies' pull from the supply, still small for a fast wake
+xmpa   pa    pa    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58       ; LVT leaves xmac 0.3 V of Vds at ss, 1.62 V, 0 C
 xmpb   pa    en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; park at vdd
 
 * ---- vbn line, 320 nA ----
-xmn0   vbn   pa    vdd   vdd  sky130_fd_pr__pfet_01v8      w=4     l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58       ; 1:2, sigma 5 % on the ratio
-xmn1   vbn   pa    vdd   vdd  sky130_fd_pr__pfet_01v8      w=4     l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn0   vbn   pa    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58       ; 1:2, sigma 5 % on the ratio
+xmn1   vbn   pa    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbn   vbn   vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58       ; diode of the comp_n tails
 xmpn   vbn   enb   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; park at vss
 

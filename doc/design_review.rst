@@ -208,3 +208,120 @@ were read against the first cut's decks and measured run times. The findings are
      - The model will fit every tap fraction and each type's mean offset and sigma.
      - model bench fits all 30 tap fractions and each type's mean and sigma. Planted fault
        fine_selector_next_tap (spec:fine_dnl), and unit tests of a 0.3 and a 0.1 LSB slip.
+
+4 Review of the drawn core, the model and the flow
+===================================================
+
+The landed design was read as netlists, layout, decks and waveforms, and the startup bench was run at 40 corners
+inside the specification's ranges. The findings are given in the following table. R25 to R27 and R30 to R32 are
+left open for the rework of the control and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - Start-up missed 1000 us at fs and ff, 1.62 V, 70 C, high R and C (1022.5 and 1004.2 us after a 1 us ramp,
+       core extracted), and every high-R-and-C grid corner lay between 885 and 1022 us.
+     - Fails a locked row inside the ranges
+     - The injector's overshoot left vref at the rail while the OTA slewed 54 pF of pg, and 8.2 pF on vref with
+       R2 left a 140 us tail. A diode-connected HVT pfet from vref to pg in bg_startup ends the first, and xcv is
+       cut to 2.05 pF. The slowest grid corner is now 359.6 us (the 300 us aim is not met, four attempts in the
+       bandgap notes, section 10).
+     - startup at the 40 corners of ``make grid``, recorded in the crossing figures; signoff/bg_startup.toml lists
+       bg_core and adds fs, 1.62 V, 70 C, high R and C, so core_startup is judged there with both cells
+       extracted.
+   * - R25
+     - ``cont`` rising in cycle 2 of a single conversion leaves busy and wake high with no strobe and a stale
+       code marked valid.
+     - Leaves the converter awake
+     - Open, for the rework of the control.
+     - Open.
+   * - R26
+     - ``cont`` falling in cycle 2 of a continuous wake gives a strobe after wake has fallen.
+     - Degrades
+     - Open, for the rework of the control.
+     - Open.
+   * - R27
+     - An ``en`` edge while busy, or an ``en`` pulse that straddles no rising clock edge, is dropped without a
+       trace, and the datasheet states two rules.
+     - Degrades
+     - Open, for the rework of the control.
+     - Open.
+   * - R28
+     - The buffer bench drove ref_buf from an ideal 1.2 V and 20 nA. With the core's real vref and ibias the
+       buffer settled 4.02 us after wake at ss_cold, against the strobe at 4.00 us.
+     - No wake margin at the slow corner
+     - The buffer bench drives ref_buf from bg_core and bg_startup, loaded by the top level's bank, and prints
+       strobe_us and strobe_margin_us. An LVT start mirror brings vtop up 0.45 us sooner. The margin is still
+       0.17 us at ss_cold and -0.32 us at the worst grid corner, because the ladder's tap 19 alone needs 2.79 us
+       with vtop held ideal (Reference buffer and ladder design notes, section 11).
+     - project row buffer_strobe_margin (at least 1 us, every corner), unmet and listed in signoff/pending;
+       buffer at the 40 grid corners in the crossing figures.
+   * - R29
+     - The latch and offset benches biased the tails from an ideal 300 nA and placed taps from a typed 1.18 V
+       ladder top, as did the model bench.
+     - Offsets measured off their operating point
+     - Both benches take their taps from the ladder driven by ref_buf from the core and their tail lines from
+       ref_buf, and place every input against its tap as measured in the same run. The latch bench prints
+       errors_p and errors_n. The model's ladder decks take the measured vtop, and its buffer deck drives each
+       buffer from its own core and loads it with a real ladder (R41).
+     - latch, offset and model benches at every corner (comparator and model design notes).
+   * - R30
+     - The model has no reference spread and never uses its drift equation.
+     - Misses the model's scope
+     - Open, for the rework of the model.
+     - Open.
+   * - R31
+     - The model's ladder-top agreement compares two solutions of one operating point.
+     - Degrades (the check cannot fail)
+     - Open, for the rework of the model. The model's ladder and buffer decks now take vtop, vin, ibias and the
+       ladder load from the real chain (model design notes, sections 6 and 7), which R41 asked for.
+     - Open.
+   * - R32
+     - Hold slack at the fast corner is 0.10 ns, the flow's repair margin.
+     - Risk of a runt strobe
+     - Open, for the rework of the control.
+     - Open.
+   * - R33
+     - In ref_buf vin ran beside fb (7.4 fF, the largest coupling on vin), and fb swings 0 to 1.23 V at every
+       wake.
+     - Degrades (vref kick)
+     - A vss bus between vin and fb in the channel and both pair rows, and a vss strap between their met3
+       risers. vin to fb is 0.78 fF extracted. vref's kick at wake is now set by the 2.05 pF left on vref for
+       R24 (2.7 mV at tt), which misses the 1 mV aim and recovers within 1 mV before vtop settles.
+     - whole's vref_excursion_mv at every corner, extracted; extracted capacitance in the buffer notes,
+       section 13.
+   * - R34
+     - bg_core's channel buses ran the full 358.6 um width, the OTA pair was ABBA rather than cross-coupled, and
+       the resistor centroids sat 0.37 to 0.44 um off the array centre.
+     - Minor
+     - Every bus ends at its last strap (4657 um of bus down to 639 um), the pair quads are D a c b d D over
+       D d b c a D, and equal channel pitches put R2, R2' and R3 exactly on the array centre. The load keeps its
+       one row, for the reason in the layout notes.
+     - loop bench, extracted: wiring on na, nb and amp from 188, 189 and 167 fF to 144, 118 and 110 fF, phase
+       margin moved by under 0.2 degrees; DRC and LVS of signoff/bg_core.toml.
+   * - R35
+     - The layout fault was caught by LVS alone. The same slip made in both views passed every row.
+     - Degrades (a matching slip goes unseen)
+     - Two project rows in signoff/bg_core.toml, core_tc_design (at most 20 ppm/C, extracted) and core_vref
+       (1227.5 to 1252.5 mV at tt, three sigma about the design value), and a second fault made in both views.
+     - fault res_end_dummies_both_views (caught by spec:core_vref at 1274.7 mV), with the LVS fault kept.
+   * - R36
+     - The average current's window ended at busy's fall while the supply still drew about 1 uA.
+     - Degrades (the margin shown is not the awake current)
+     - The window ends where one clock period of supply current averages within 10 % of the asleep level. The
+       whole bench prints the current while wake is high (i_awake_ua) and the energy of one conversion above
+       the asleep draw (energy_pj).
+     - whole bench at every corner; tests/test_post_whole.py.
+   * - R37
+     - ref_buf's start-mirror cascode xmac was in triode at ss, 1.62 V, 0 C (Vds 0.049 V, Vdsat 0.049 V).
+     - Minor
+     - The start mirror's diode and its copies are LVT. xmac now has 0.314 V of Vds. The copies follow the
+       supply more, so vtop's line regulation rose by about 1 mV/V (stretch row vtop_line, already unmet).
+     - .op at ss_cold in the Reference buffer and ladder design notes, section 12.

@@ -41,6 +41,7 @@ LAYER = {
     "psdm":    (94, 20),
     "npc":     (95, 20),
     "lvtn":    (125, 44),
+    "hvtp":    (78, 44),
 }
 TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
@@ -155,6 +156,8 @@ def mos(cell, x, y, w, l, model):
         rect(cell, "nwell", *grow(diff, 0.2))
     if model.endswith("lvt"):
         rect(cell, "lvtn", *grow(diff, 0.18))
+    if model.endswith("hvt"):
+        rect(cell, "hvtp", *grow(diff, 0.18))
     return {"s": s, "d": d, "g": g}
 
 
@@ -241,11 +244,12 @@ def bg_startup(lib):
     cell = lib.new_cell("bg_startup")
     pfet, nfet = "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8"
 
-    # vref sense pfets in one nwell, tap below
-    vdd_tap = tap(cell, 0, 0, 20.58, 0.41, "n")
+    # vref sense pfets and the pg clamp in one nwell, tap below
+    vdd_tap = tap(cell, 0, 0, 24.58, 0.41, "n")
     xpd = mos(cell, 0, 1.0, 0.42, 20, pfet)
     xpu = mos(cell, 0, 2.6, 0.42, 20, pfet)
-    rect(cell, "nwell", -0.2, -0.2, 20.78, 3.9)
+    xpc = mos(cell, 22.0, 1.0, 0.84, 2, "sky130_fd_pr__pfet_01v8_hvt")
+    rect(cell, "nwell", -0.2, -0.2, 24.78, 3.9)
 
     # nfets, substrate tap below
     xns = mos(cell, 0, -2.0, 0.42, 8, nfet)
@@ -282,6 +286,23 @@ def bg_startup(lib):
     via(cell, xv, yu, "m1", "m2")
     via(cell, xv, yn, "m1", "m2")
     vwire(cell, "m2", xv, yn, yu, 0.3)
+
+    # vref over the sense riser to the clamp source
+    xc = center(xpc["s"])[0]
+    yc = center(xpc["s"])[1]
+    hwire(cell, "m2", xv, xc, yu, 0.3)
+    via(cell, xc, yc, "m1", "m2")
+    vwire(cell, "m2", xc, yc, yu, 0.3)
+
+    # pg: clamp gate and drain, under the sense wire to the injector drain
+    rect(cell, "m1", xpc["d"][0], xpc["d"][1], xpc["d"][2], xpc["g"][3])
+    rect(cell, "m1", xpc["g"][0], xpc["g"][1], xpc["d"][2], xpc["g"][3])
+    xp, yp = center(xpc["d"])
+    xi, yi = center(xni["d"])
+    via(cell, xp, yp, "m1", "m2")
+    via(cell, xi, yi, "m1", "m2")
+    vwire(cell, "m2", xp, yi, yp, 0.3)
+    hwire(cell, "m2", xi, xp, yi, 0.3)
 
     # ports
     label(cell, "m1", "vdd", *center(vdd_tap))
@@ -451,13 +472,16 @@ def res_array(lib, ends):
         if row == 3:
             names += [("E", "t", r) for r in RES_NAMES] + [("vss", 3)]
         else:
+            # Row 1's channel keeps empty slots as deep as row 2's exit tracks, so
+            # the rows stand at one pitch and every centroid lies at the centre.
             names += [("vss", row)]
-            names += [("E", "b", r) for r in RES_NAMES] if row == 2 else []
+            names += [("E", "b", r) if row == 2 else None for r in RES_NAMES]
             names += [("B", row, r) for r in RES_NAMES]
         y = row_y[-1] + RES_L + RES_SLOT
         for name in names:
             y += TRACK
-            tracks[name] = y
+            if name:
+                tracks[name] = y
         row_y.append(y + TRACK + RES_SLOT)
     row_y = row_y[:3]
     vss_tracks = [tracks[("vss", k)] for k in range(4)]
@@ -564,14 +588,19 @@ class Spines:
         return all(abs(x - ux) >= SPINE_PITCH or y0 > uy1 + 1.0 or uy0 > y1 + 1.0
                    for ux, uy0, uy1 in self.used)
 
-    def place(self, x0, x1, y0, y1):
+    def place(self, x0, x1, y0, y1, near=None):
+        """The first free x from x0, or the free x closest to near."""
         y0, y1 = sorted((y0, y1))
-        x = snap(x0)
+        candidates, x = [], snap(x0)
         while x <= x1 + 1e-6:
+            candidates.append(x)
+            x = snap(x + SPINE_PITCH / 2)
+        if near is not None:
+            candidates.sort(key=lambda x: abs(x - near))
+        for x in candidates:
             if self.free(x, y0, y1):
                 self.used.append((x, y0, y1))
                 return x
-            x = snap(x + SPINE_PITCH / 2)
         raise RuntimeError("no room for a spine in %.1f..%.1f" % (x0, x1))
 
     def draw(self, x, y_from, y_to, lower_from, lower_to):
@@ -582,13 +611,14 @@ class Spines:
 
 # ---- bg_core ------------------------------------------------------------------
 def bg_core(lib):
-    XCV_W, XCV_L = 64.0, 64.0      # xcv, vref decoupling, cap_mim_m3_1
+    XCV_W, XCV_L = 32.0, 32.0      # xcv, vref decoupling, cap_mim_m3_1
     XCC_W, XCC_L = 80.0, 80.0      # xcc, compensation
     cell = lib.new_cell("bg_core")
     pfet, nfet = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8"
 
     # resistor array, turned so that its exits face the channel above
-    res, exits, edge = res_array(lib, {"a": ("vref", "na"), "b": ("nc", "nb"), "c": ("nb", "ne")})
+    # R3 runs from ne, so that its nb end leaves beside the nb end of R2'
+    res, exits, edge = res_array(lib, {"a": ("vref", "na"), "b": ("nc", "nb"), "c": ("ne", "nb")})
     (lx0, ly0), (lx1, ly1) = res.bounding_box()
     ox, oy = snap(ly1 + 2.0), snap(2.0 - lx0)
     cell.add(gdstk.Reference(res, (ox, oy), rotation=math.pi / 2))
@@ -598,10 +628,12 @@ def bg_core(lib):
     nets = ["vss", "vref", "nc", "nb", "na", "ne", "vdd", "pg", "ibias", "nbias", "amp", "mir", "tail"]
     bus = {net: res_top + 2.5 + 1.0 * k for k, net in enumerate(nets)}
     spines = Spines(cell)
+    reach = {}
     for net, y in exits:
         x = snap(ox - y)
         spines.used.append((x, res_top - 0.2, bus[net]))
         spines.draw(x, res_top - 0.2, bus[net], "m2", "m2")
+        reach.setdefault(net, []).append(x)
 
     # ---- level 1: pg mirror, P1 (A) x5, P2 (B) x5, pbias (C), ptail (T) about a centre dummy
     y1 = max(bus.values()) + 4.0
@@ -615,13 +647,14 @@ def bg_core(lib):
     load_buses, load_box = device_row(cell, 4.0, y2 + 1.5, [kinds[k] for k in "DABBDAABD"], 20, 20, pfet)
 
     # ---- level 3: OTA pair, a cross-coupled quad; each W=40 device is two W=20
-    # fingers on opposite corners (a = xm1a, b = xm1b, c = xm2a, d = xm2b)
+    # fingers on opposite corners (a = xm1a, b = xm1b, c = xm2a, d = xm2b), and
+    # the two inputs alternate A B A B over B A B A
     dummy_n = ("vss", "vss", "vss")
     kinds = {"a": ("amp", "na", "s1"), "b": ("s1", "na", "tail"), "c": ("mir", "nb", "s2"),
              "d": ("s2", "nb", "tail"), "D": dummy_n}
     y3 = load_box[3] + 4.0
-    quad_low, low_box = device_row(cell, 4.0, y3 + 1.5, [kinds[k] for k in "DacdbD"], 20, 20, nfet)
-    quad_high, high_box = device_row(cell, 4.0, low_box[3] + 5.5, [kinds[k] for k in "DbdcaD"], 20, 20, nfet)
+    quad_low, low_box = device_row(cell, 4.0, y3 + 1.5, [kinds[k] for k in "DdbcaD"], 20, 20, nfet)
+    quad_high, high_box = device_row(cell, 4.0, low_box[3] + 5.5, [kinds[k] for k in "DacbdD"], 20, 20, nfet)
 
     # pnp array and tail mirror beside the pair
     pnp_buses, pnp_box = pnp_array(cell, lib, high_box[2] + 6.0, y3 + 1.5, "na", "ne")
@@ -643,10 +676,14 @@ def bg_core(lib):
                 attach += [(net, entry) for entry in entries]
             else:
                 local.setdefault(net, []).extend(entries)
+    # each strap as close as it can go to those already on its bus, which
+    # keeps the channel buses short
     attach.sort(key=lambda item: item[1][3] - item[1][2])
     for net, (layer, y, x0, x1) in attach:
-        x = spines.place(x0, x1, bus[net], y)
+        near = sum(reach[net]) / len(reach[net]) if net in reach else None
+        x = spines.place(x0, x1, bus[net], y, near)
         spines.draw(x, bus[net], y, "m2", layer)
+        reach.setdefault(net, []).append(x)
 
     # nets of the pair alone, strapped from one row of the quad to the other
     for net, entries in local.items():
@@ -655,12 +692,11 @@ def bg_core(lib):
             x = spines.place(max(x0, upper_x0), min(x1, upper_x1), y, upper_y)
             spines.draw(x, y, upper_y, layer, upper_layer)
 
-    # channel buses across the whole cell, ports on them
-    width = cell.bounding_box()[1][0] + 2.0
-    for y in bus.values():
-        hwire(cell, "m2", 1.0, width - 1.0, y, 0.4)
+    # channel buses from the first strap to the last, ports on them
+    for net, y in bus.items():
+        hwire(cell, "m2", min(reach[net]), max(reach[net]), y, 0.4)
     for net in ("vdd", "vss", "vref", "amp", "pg", "ibias"):
-        label(cell, "m2", net, 1.5, bus[net])
+        label(cell, "m2", net, min(reach[net]), bus[net])
     return cell
 
 
@@ -672,14 +708,15 @@ def row_width(slots):
     return sum(SD + slot[4] + SD + ROW_PITCH for slot in slots) - ROW_PITCH
 
 
-def bus_row(cell, x0, bottom, slots, model, reach=0.0):
+def bus_row(cell, x0, bottom, slots, model, reach=0.0, shield=()):
     """Fingers of any size on one baseline; slots are (drain, gate, source, w, l),
     with the finger's own model after them where it is not the row's.
 
     Sources and drains on the well's supply drop to the tap on li, the others to
-    met2 buses below the fingers, and gates rise to met2 buses above them.
-    Returns the buses as net -> list of (layer, y, x0, x1, drawn) and the row's
-    box; a strap may land up to x1 = reach, beyond the bus as drawn."""
+    met2 buses below the fingers, and gates rise to met2 buses above them. Each
+    pair of gate nets in shield that would be neighbours gets a supply bus
+    between them. Returns the buses as net -> list of (layer, y, x0, x1, drawn)
+    and the row's box; a strap may land up to x1 = reach, beyond the bus as drawn."""
     pmos = "pfet" in model
     supply, well = ("vdd", "n") if pmos else ("vss", "p")
     strip_nets, gate_nets = [], []
@@ -689,6 +726,11 @@ def bus_row(cell, x0, bottom, slots, model, reach=0.0):
                 strip_nets.append(net)
         if gate not in (drain, source) and gate not in gate_nets:
             gate_nets.append(gate)
+    for first, second in shield:
+        if first in gate_nets and second in gate_nets:
+            low, high = sorted((gate_nets.index(first), gate_nets.index(second)))
+            if high == low + 1:
+                gate_nets.insert(high, supply)
 
     # baseline above the tap and the drain and source buses
     tap_top = bottom + 0.3 + 0.41
@@ -762,12 +804,12 @@ def bus_row(cell, x0, bottom, slots, model, reach=0.0):
     return buses, (x0 - 0.3, bottom, x1 + 0.3, top + 0.3)
 
 
-def stack(cell, x0, bottom, rows):
+def stack(cell, x0, bottom, rows, shield=()):
     """Rows bottom up at x0, each (pattern, kinds, model); returns their buses and the stack's box."""
     buses, box = [], None
     reach = x0 + max(row_width([kinds[k] for k in pattern]) for pattern, kinds, model in rows)
     for pattern, kinds, model in rows:
-        row_buses, box_row = bus_row(cell, x0, bottom, [kinds[k] for k in pattern], model, reach)
+        row_buses, box_row = bus_row(cell, x0, bottom, [kinds[k] for k in pattern], model, reach, shield)
         buses.append(row_buses)
         bottom = box_row[3] + ROW_GAP
         box = box_row if box is None else (min(box[0], box_row[0]), box[1], max(box[2], box_row[2]), box_row[3])
@@ -778,7 +820,8 @@ def ref_buf(lib):
     cell = lib.new_cell("ref_buf")
     nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
     nlvt, plvt = nfet + "_lvt", pfet + "_lvt"
-    ports = ["vss", "vdd", "en", "vin", "fb", "vout", "ibias", "vbn", "vbp"]
+    # vss lies between vin and fb in the channel, because fb swings at every wake
+    ports = ["vdd", "en", "vin", "vss", "fb", "vout", "ibias", "vbn", "vbp"]
 
     # ---- left: bias pfets and the start mirror, the load quad above them
     kinds = {"e": ("enb", "en", "vdd", 1, 0.15),        # xmenp
@@ -787,8 +830,8 @@ def ref_buf(lib):
              "x": ("x", "en", "vdd", 1, 0.15),          # xmpx
              "q": ("vcas", "en", "vdd", 1, 0.15),       # xmcp
              "c": ("vcas", "vbp", "vdd", 1, 4),         # xmcs
-             "N": ("vbn", "pa", "vdd", 4, 2),           # xmn0, xmn1
-             "A": ("pa", "pa", "vdd", 4, 2),            # xmpa
+             "N": ("vbn", "pa", "vdd", 4, 2, plvt),     # xmn0, xmn1
+             "A": ("pa", "pa", "vdd", 4, 2, plvt),      # xmpa
              "P": ("vbp", "vbp", "vdd", 4, 2)}          # xmbp
     bias_p, bias_p_box = stack(cell, 0.0, 0.0, [("ebpxqcNANP", kinds, pfet)])
 
@@ -822,7 +865,8 @@ def ref_buf(lib):
              "a": ("x", "vcas", "d1", 8, 1, nlvt), "b": ("vout", "vcas", "d2", 8, 1, nlvt),
              "d": ("vss", "vss", "vss", 8, 1, nlvt)}
     pair = [("DABDdabd", kinds, nfet), ("DBADdbad", kinds, nfet)]
-    right, right_box = stack(cell, load_box[2] + 3.0, 0.0, bias_n + tail + pair)
+    right, right_box = stack(cell, max(load_box[2], mirror_box[2]) + 3.0, 0.0, bias_n + tail + pair,
+                             shield=[("vin", "fb")])
 
     # ---- routing
     # Each net is chained up its column on met3, and the chains meet on met2
@@ -849,8 +893,39 @@ def ref_buf(lib):
     # as its last strap, to keep wiring off vout and fb.
     spines = Spines(cell)
     landed = {}
+    channel_x = {}
+
+    # vin and fb each rise on one strap from the channel through their buses
+    # over the pair, with a vss strap between them, because fb swings at every
+    # wake and would kick vref through the coupling
+    guarded = [("vin", chains["vin"]), ("vss", None), ("fb", chains["fb"])]
+    if any(found is not None and len(found) != 1 for net, found in guarded):
+        raise RuntimeError("vin and fb should each form one chain")
+    entries_on = [entry for net, found in guarded if found for entry in found[0]]
+    y_low = min(bus[net] for net, found in guarded)
+    y_high = max(entry[1] for entry in entries_on)
+    x = snap(max(entry[2] for entry in entries_on) + 0.3)
+    while not all(spines.free(x + k * SPINE_PITCH, y_low, y_high) for k in range(len(guarded))):
+        x = snap(x + SPINE_PITCH / 2)
+        if x + 2 * SPINE_PITCH > min(entry[3] for entry in entries_on) - 0.3:
+            raise RuntimeError("no room for the vin and fb straps")
+    for k, (net, found) in enumerate(guarded):
+        column_x = x + k * SPINE_PITCH
+        if found:
+            top = max(entry[1] for entry in found[0])
+        else:
+            top = min(max(entry[1] for entry in chain[0]) for name, chain in guarded if chain)
+        spines.used.append((column_x, bus[net], top))
+        spines.draw(column_x, bus[net], top, "m2", "m3")
+        for entry in found[0] if found else []:
+            via(cell, column_x, entry[1], entry[0], "m3")
+            landed[entry] = max(landed.get(entry, column_x), column_x)
+        channel_x.setdefault(net, []).append(column_x)
+
     links = []
     for net, found in chains.items():
+        if net in ("vin", "fb"):
+            continue
         for chain in found:
             links += [(lower, upper) for lower, upper in zip(chain, chain[1:])]
     links.sort(key=lambda link: min(link[0][3], link[1][3]) - max(link[0][2], link[1][2]))
@@ -859,9 +934,8 @@ def ref_buf(lib):
         spines.draw(x, lower[1], upper[1], lower[0], upper[0])
         for entry in (lower, upper):
             landed[entry] = max(landed.get(entry, x), x)
-    drops = [(net, chain[0]) for net in channel for chain in chains.get(net, [])]
+    drops = [(net, chain[0]) for net in channel if net not in ("vin", "fb") for chain in chains.get(net, [])]
     drops.sort(key=lambda drop: drop[1][3] - drop[1][2])
-    channel_x = {}
     for net, entry in drops:
         x = spines.place(entry[2] + 0.3, entry[3] - 0.3, bus[net], entry[1])
         spines.draw(x, bus[net], entry[1], "m2", entry[0])
@@ -874,8 +948,12 @@ def ref_buf(lib):
                 hwire(cell, "m2", drawn, x, y, PAD["m2"])
             else:
                 rect(cell, "m1", drawn - 0.1, y - 0.185, x + 0.16, y + 0.185)
+    # the vss bus runs on wherever vin and fb both do
+    span = {net: (min(xs), max(xs)) for net, xs in channel_x.items()}
+    both = (max(span["vin"][0], span["fb"][0]), min(span["vin"][1], span["fb"][1]))
+    span["vss"] = (min(span["vss"][0], both[0]), max(span["vss"][1], both[1]))
     for net, y in bus.items():
-        hwire(cell, "m2", min(channel_x[net]), max(channel_x[net]), y, PAD["m2"])
+        hwire(cell, "m2", span[net][0], span[net][1], y, PAD["m2"])
     for net in ports:
         label(cell, "m2", net, min(channel_x[net]), bus[net])
     return cell

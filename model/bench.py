@@ -25,7 +25,6 @@ KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # ---- Settings ----------------------------------------------------------------
 # name             value
-VTOP_LADDER      = 1.18      # ideal ladder top of the ladder decks, V
 LADDER_SEED      = 7
 OFFSET_SEED      = 3
 KICK_SPAN        = 8e-3      # three strobes halve it to 1 mV
@@ -135,11 +134,11 @@ class Decks:
     def core(self):
         return self.compose(self.own("core"), "core")
 
-    def ladder(self):
-        return self.compose(self.own("ladder"), "ladder", parameters={"vtop_ladder": VTOP_LADDER})
+    def ladder(self, vtop_v):
+        return self.compose(self.own("ladder"), "ladder", parameters={"vtop_ladder": vtop_v})
 
-    def ladder_mismatch(self):
-        return self.compose(self.own("ladder_mm"), "ladder_mm", parameters={"vtop_ladder": VTOP_LADDER},
+    def ladder_mismatch(self, vtop_v):
+        return self.compose(self.own("ladder_mm"), "ladder_mm", parameters={"vtop_ladder": vtop_v},
                             mismatch_seed=LADDER_SEED)
 
     def offset(self):
@@ -154,9 +153,8 @@ class Decks:
     def vtop(self):
         return self.compose(self.own("vtop"), "vtop")
 
-    def buffer(self, vref_v, ibias_a, load_a):
-        return self.compose(self.own("buffer"), "buffer",
-                            parameters={"vref_fit": vref_v, "ibias_fit": ibias_a, "load_fit": load_a})
+    def buffer(self):
+        return self.compose(self.own("buffer"), "buffer")
 
 
 # ----------------------------------------------------------------------------
@@ -175,15 +173,8 @@ def fit_ladder(folder):
     return blocks.fit_ladder(read_point(in_folder(folder, "ladder_op.txt")))
 
 
-def load_current(fits):
-    """The ladder's current at the core's vref, the buffer's second load."""
-    return fits["core"]["vref_v"] / fits["ladder"]["r_ladder_ohm"]
-
-
-def fit_buffer(folder, fits):
-    fitted = blocks.fit_buffer(read_point(in_folder(folder, "buffer_op.txt")), load_current(fits))
-    fitted["load_a"] = load_current(fits)
-    return fitted
+def fit_buffer(folder):
+    return blocks.fit_buffer(read_point(in_folder(folder, "buffer_op.txt")))
 
 
 def fit_others(folder, vdd, fits):
@@ -215,8 +206,7 @@ def fit_others(folder, vdd, fits):
 
 def fit_folder(folder, temp_c, vdd):
     """Every fit from the recorded outputs of a run folder."""
-    fits = {"core": fit_core(folder, temp_c), "ladder": fit_ladder(folder)}
-    fits["buffer"] = fit_buffer(folder, fits)
+    fits = {"core": fit_core(folder, temp_c), "ladder": fit_ladder(folder), "buffer": fit_buffer(folder)}
     return fit_others(folder, vdd, fits)
 
 
@@ -224,14 +214,20 @@ def fit_folder(folder, temp_c, vdd):
 # block runs
 # ----------------------------------------------------------------------------
 def simulate(folder, decks, runner, temp_c, vdd):
-    """Every block run and its fit; the buffer waits for the core and the ladder."""
+    """Every block run and its fit.
+
+    The ladder decks wait for the chain's vtop, which is their top.
+    """
     independent = {
-        "offset":    (decks.offset,          ["offset_plan.txt"]),
+        "vtop":      (decks.vtop,            ["vtop_op.txt"]),
+        "offset":    (decks.offset,          ["offset_plan.txt", "offset_taps.txt"]),
         "kick":      (decks.kick,            ["kick_plan.txt", "kick_wave_p.txt", "kick_wave_n.txt"]),
         "core":      (decks.core,            ["core_op.txt", "core_noise.txt", "core_temp.txt"]),
+        "buffer":    (decks.buffer,          ["buffer_op.txt", "buffer_ac.txt", "buffer_noise.txt"]),
+    }
+    ladders = {
         "ladder":    (decks.ladder,          ["ladder_op.txt"]),
         "ladder_mm": (decks.ladder_mismatch, [f"ladder_mm_{n}.txt" for n in range(1, blocks.LADDER_COUNT + 1)]),
-        "vtop":      (decks.vtop,            ["vtop_op.txt"]),
     }
     failures = []
 
@@ -247,17 +243,19 @@ def simulate(folder, decks, runner, temp_c, vdd):
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
         futures = {name: pool.submit(runner.run, name, make(), outputs)
                    for name, (make, outputs) in independent.items()}
+        if finished(futures["vtop"]):
+            fits["vtop"] = blocks.fit_vtop(read_point(in_folder(folder, "vtop_op.txt")))
+            futures.update({name: pool.submit(runner.run, name, make(fits["vtop"]["vtop_transistor_v"]), outputs)
+                            for name, (make, outputs) in ladders.items()})
         if finished(futures["core"]):
             fits["core"] = fit_core(folder, temp_c)
-        if finished(futures["ladder"]):
+        if "ladder" in futures and finished(futures["ladder"]):
             fits["ladder"] = fit_ladder(folder)
-        if "core" in fits and "ladder" in fits:
-            deck = decks.buffer(fits["core"]["vref_v"], fits["core"]["ibias_a"], load_current(fits))
-            buffer = pool.submit(runner.run, "buffer", deck, ["buffer_op.txt", "buffer_ac.txt", "buffer_noise.txt"])
-            if finished(buffer):
-                fits["buffer"] = fit_buffer(folder, fits)
-        for name in ("ladder_mm", "offset", "kick", "vtop"):
-            finished(futures[name])
+        if finished(futures["buffer"]):
+            fits["buffer"] = fit_buffer(folder)
+        for name in ("ladder_mm", "offset", "kick"):
+            if name in futures:
+                finished(futures[name])
     if failures:
         raise MeasureError("; ".join(failures))
     return fit_others(folder, vdd, fits)
@@ -301,6 +299,8 @@ def report(params, fits, vtop_model, yield_share, details):
           f"{fits['segments']['segment_spread'] * 100:.3f} %)")
     print(f"vref at the corner's operating point {fits['core']['vref_op_v'] * 1e3:.3f} mV, "
           f"in the whole chain {fits['vtop']['vref_chain_v'] * 1e3:.3f} mV")
+    print(f"buffers on their own cores: offset {fits['buffer']['vos_buf_v'] * 1e3:.4f} mV unloaded, ladder current "
+          f"{fits['buffer']['load_a'] * 1e9:.2f} nA in the loaded one")
     print(f"preamp poles {fits['noise']['preamp_pole_p_hz'] / 1e6:.3f} MHz (comp_p), "
           f"{fits['noise']['preamp_pole_n_hz'] / 1e6:.3f} MHz (comp_n); noise bandwidth pi/2 times the higher")
     print(f"worst |DNL| {details['worst_dnl_lsb']:.3f} LSB, {details['good']} of {details['draws']} draws good")

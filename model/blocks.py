@@ -152,14 +152,19 @@ def fit_core(point, sweep, temp_c):
 # ----------------------------------------------------------------------------
 # buffer
 # ----------------------------------------------------------------------------
-def fit_buffer(point, load_a):
-    """Offset at zero load and output resistance over 0 to load_a."""
-    positive("load current", load_a)
-    unloaded = value(point, "v(out0)")
-    loaded = value(point, "v(out1)")
+def fit_buffer(point):
+    """Offset of the unloaded buffer and output resistance from both buffers' offsets.
+
+    Each buffer's offset is taken against its own core's vref, and the
+    resistance over the ladder current measured in the loaded one.
+    """
+    load = positive("ladder current", value(point, "i(vlad)"))
+    unloaded = value(point, "v(out0)") - value(point, "v(ref0)")
+    loaded = value(point, "v(ntop)") - value(point, "v(nref)")
     return {
-        "vos_buf_v":    unloaded - value(point, "v(in0)"),
-        "rout_buf_ohm": (unloaded - loaded) / load_a,
+        "vos_buf_v":    unloaded,
+        "rout_buf_ohm": (unloaded - loaded) / load,
+        "load_a":       load,
     }
 
 

@@ -100,11 +100,43 @@ def test_core_fit_refuses_a_reversed_bias_current():
 
 # ---- Buffer, ladder, noise ----------------------------------------------------------
 
-def test_buffer_fit_takes_offset_and_secant_resistance():
-    point = {"v(in0)": 1.24, "v(out0)": 1.2405, "v(out1)": 1.2285}
-    fitted = blocks.fit_buffer(point, 0.6e-6)
+def test_buffer_fit_takes_each_offset_against_its_own_core():
+    point = {"v(ref0)": 1.24, "v(out0)": 1.2405, "v(nref)": 1.241, "v(ntop)": 1.2295, "i(vlad)": 0.6e-6}
+    fitted = blocks.fit_buffer(point)
     assert fitted["vos_buf_v"] == pytest.approx(0.5e-3)
     assert fitted["rout_buf_ohm"] == pytest.approx(20e3)
+    assert fitted["load_a"] == 0.6e-6
+
+
+def test_buffer_fit_refuses_a_ladder_that_draws_no_current():
+    point = {"v(ref0)": 1.24, "v(out0)": 1.2405, "v(nref)": 1.241, "v(ntop)": 1.2295, "i(vlad)": -0.6e-6}
+    with pytest.raises(MeasureError, match="ladder current"):
+        blocks.fit_buffer(point)
+
+
+def test_buffer_deck_drives_each_buffer_from_its_own_core():
+    """No ideal source stands in for the core, the ladder or a tap level."""
+    with open(os.path.join(ROOT, "model", "decks", "buffer.sp")) as handle:
+        lines = handle.read().split(".control")[0].splitlines()[1:]
+    cards = []
+    for line in lines:
+        if line.startswith("+") and cards:
+            cards[-1] += line[1:].split()
+        elif line.strip() and not line.startswith("*"):
+            cards.append(line.split())
+    cores = {(card[3], card[6]) for card in cards if card[-1] == "bg_core"}
+    buffers = [card for card in cards if card[-1] == "ref_buf"]
+    assert len(cores) == len(buffers) == 2
+    assert {(card[4], card[7]) for card in buffers} == cores
+    assert {card[3] for card in cards if card[-1] == "bg_startup"} == {vref for vref, _ in cores}
+    assert not [card for card in cards if card[0][0].lower() in "ibefgh"]
+    supplies_and_probes = (["{vdd}"], ["dc", "{vdd}", "ac", "1"], ["0"], ["dc", "0", "ac", "1"])
+    for card in cards:
+        if card[0][0].lower() == "v":
+            assert card[3:] in supplies_and_probes, card
+    ladders = [card for card in cards if card[-1] == "ladder"]
+    assert len(ladders) == 1 and ["vlad", "ntop", ladders[0][3], "0"] in cards
+    assert "_fit" not in "\n".join(lines)
 
 
 def test_ladder_fit_takes_fractions_through_the_selectors():
@@ -218,8 +250,8 @@ def test_a_garbled_number_raises(recorded, name):
 
 
 def test_a_renamed_column_raises(recorded):
-    garble(os.path.join(recorded, "buffer_op.txt"), "v(out1)", "v(outx)")
-    with pytest.raises(MeasureError, match=r"no v\(out1\)"):
+    garble(os.path.join(recorded, "buffer_op.txt"), "v(ntop)", "v(ntox)")
+    with pytest.raises(MeasureError, match=r"no v\(ntop\)"):
         bench.fit_folder(recorded, TEMP_C, VDD)
 
 

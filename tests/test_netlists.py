@@ -18,7 +18,7 @@ PORTS = {
     "comp_n":     "vdd vss vin vtap vbias clk q",
 }
 TOP_PORTS = "vdd vss vin clk rst_n en range cont code0 code1 code2 code3 range_q valid busy"
-KIT_DEVICE = re.compile(r"sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|res_high_po_\w+|"
+KIT_DEVICE = re.compile(r"sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|pfet_01v8_hvt|res_high_po_\w+|"
                         r"res_xhigh_po_\w+|pnp_05v5_W3p40L3p40|cap_mim_m3_1)$")
 OWN_CELLS = set(PORTS) | {"comp_bank", "backuprailgauge", "ctrl"}
 

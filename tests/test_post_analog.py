@@ -198,7 +198,7 @@ def buffer_wake_wave(vtop_tau, tap_tau):
     return {"time": time, "v(vtop)": settle(1.2, vtop_tau), "v(r3)": settle(0.2, tap_tau)}
 
 
-BUFFER_PLAN = {"wake": [[2.003e-6]]}
+BUFFER_PLAN = {"wake": [[2.003e-6]], "clock": [[1e-6]]}
 BUFFER_POINT = {"vdd": 1.8, "v(vtop)": 1.18, "v(vin)": 1.2}
 
 
@@ -219,6 +219,25 @@ def test_buffer_offset_sign_and_loop_margin():
     assert results["phase_margin_deg"] == pytest.approx(margin, abs=0.1)
     assert results["unity_mhz"] == pytest.approx(unity / 1e6, rel=5e-3)
     assert results["dc_gain_db"] == pytest.approx(20 * math.log10(30), abs=0.01)
+
+
+@pytest.mark.parametrize("period, strobe", [(1e-6, 4.0), (0.5e-6, 2.0)])
+def test_buffer_strobe_margin_is_four_clock_periods_less_the_settling(period, strobe):
+    frequency = log_grid(10, 1e9, 40)
+    plan = {"wake": [[2.003e-6]], "clock": [[period]]}
+    results = post_buffer.evaluate(buffer_wake_wave(0.4 * US, 0.2 * US), plan, BUFFER_POINT,
+                                   buffer_ac_wave(two_pole(frequency, 30, 1e5, 1e7), frequency))
+    assert results["strobe_us"] == pytest.approx(strobe)
+    assert results["strobe_margin_us"] == pytest.approx(strobe - 0.4 * math.log(100), abs=0.005)
+
+
+def test_buffer_without_a_clock_period_fails():
+    frequency = log_grid(10, 1e9, 40)
+    for plan in ({"wake": [[2.003e-6]]}, {"wake": [[2.003e-6]], "clock": [[0.0]]},
+                 {"wake": [[2.003e-6]], "clock": [[1e-6], [2e-6]]}):
+        with pytest.raises(MeasureError):
+            post_buffer.evaluate(buffer_wake_wave(0.2 * US, 0.2 * US), plan, BUFFER_POINT,
+                                 buffer_ac_wave(two_pole(frequency, 30, 1e5, 1e7), frequency))
 
 
 def test_buffer_loop_that_never_reaches_unity_fails():
@@ -271,9 +290,11 @@ def test_spice_numbers():
 
 # ---- latch -------------------------------------------------------------------
 
-LATCH_PLAN = {"vector": [[1e-6, 1], [4e-6, 0], [7e-6, 0], [10e-6, 1]],
-              "check": [[2.05e-6, 2.45e-6, 3.05e-6, 3.45e-6]], "ramp": [[15e-6, 1e-3]], "strobe": [[0.5e-6, 1e-6]]}
-REFERENCE = {"p": 0.9, "n": 1.15}
+LATCH_TAPS = {1: 0.0768, 8: 0.9215, 9: 0.6912, 15: 1.1903}
+LATCH_STEPS = (0.5, -0.01, -0.5, 0.01)
+LATCH_STARTS = {1: 1.05e-6, 9: 1.05e-6, 8: 12.05e-6, 15: 12.05e-6}
+LATCH_GATED = (9.05e-6, 12.05e-6)            # clock off while the taps settle
+LATCH_DECIDE = 25.5e-6
 
 
 def logic(changes, start, time):
@@ -290,63 +311,118 @@ def logic(changes, start, time):
     return values
 
 
-def latch_wave(threshold_mv=(3.3, -4.2), decide_ns=(10, 20), wrong=None, starts_high=False):
-    time = [k * 5e-9 for k in range(11201)]
+def latch_edges():
+    edges = [0.5e-6 + n * 1e-6 for n in range(26)]
+    return [edge for edge in edges if not LATCH_GATED[0] < edge < LATCH_GATED[1]]
+
+
+def latch_case(offset_mv=(2.5, -3.5), decide_ns=(10, 20), wrong=None, no_rise=None):
+    """Plan and waveforms of four ideal comparators driven as the deck drives them."""
+    plan = {"tap": [[k, tap] for k, tap in LATCH_TAPS.items()], "strobe": [[0.5e-6, 1e-6]],
+            "check": [[1.0e-6, 1.4e-6, 2.0e-6, 2.4e-6]], "search": [[16e-3, 4]],
+            "tap_p": [[8, LATCH_TAPS[8]]], "tap_n": [[15, LATCH_TAPS[15]]], "step_p": [], "step_n": [],
+            "decide": [[LATCH_DECIDE]], "vtop_full": [[1.2287]], "vtop_fine": [[1.2287]],
+            "bias": [[0.5804, 1.0398]]}
+    offsets = {1: 0.0, 9: 0.0, 8: offset_mv[0] * 1e-3, 15: offset_mv[1] * 1e-3}
+    delays = {1: 10e-9, 8: decide_ns[0] * 1e-9, 9: 10e-9, 15: decide_ns[1] * 1e-9}
+    inputs = {}
+    for k, start in LATCH_STARTS.items():
+        changes = [(0.0, LATCH_TAPS[k] - 0.5)]
+        plan[f"vector_{k}"] = []
+        for index, step in enumerate(LATCH_STEPS):
+            when = start + 2e-6 * index
+            plan[f"vector_{k}"].append([when, int(step > 0), step])
+            changes.append((when, LATCH_TAPS[k] + step))
+        inputs[k] = changes
+
+    # successive approximation and decision strobes of comparators 8 and 15
+    for side, k in (("p", 8), ("n", 15)):
+        low, high = -8e-3, 8e-3
+        inputs[k].append((20.05e-6, LATCH_TAPS[k]))
+        for strobe in range(1, 5):
+            applied = LATCH_TAPS[k] + (low + high) / 2
+            above = applied > LATCH_TAPS[k] + offsets[k]
+            plan[f"step_{side}"].append([strobe, k, applied, VDD if above else 1e-5])
+            middle = (low + high) / 2
+            high, low = (middle, low) if above else (high, middle)
+            inputs[k].append((20.05e-6 + strobe * 1e-6, LATCH_TAPS[k] + (low + high) / 2))
+        threshold = LATCH_TAPS[k] + (low + high) / 2
+        inputs[k].append((24.05e-6, threshold - 3e-3))
+        inputs[k].append((25.05e-6, threshold + 1e-3))
+
+    time = [n * 5e-9 for n in range(5801)]
     wave = {"time": time}
-    decisions = [(1.505e-6, 1), (4.505e-6, 0), (10.505e-6, 1), (14.505e-6, 0)]
-    for side, threshold, decide in zip("pn", threshold_mv, decide_ns):
-        ramp = [REFERENCE[side] - 0.02 + max(t - 15e-6, 0) * 1e3 for t in time]
-        crossing = 15e-6 + (threshold * 1e-3 + 0.02) / 1e3
-        strobe = 0.5e-6 + math.ceil((crossing - 0.5e-6) / 1e-6) * 1e-6
-        ramp_changes = ([(15.5e-6, 0)] if starts_high else []) + [(strobe + decide * 1e-9, 1)]
-        wave[f"v(in{side}2)"] = ramp
-        wave[f"v(ref{side}2)"] = [REFERENCE[side]] * len(time)
-        for number in (1, 2):
-            changes = list(decisions)
-            if wrong == f"{side}{number}":
-                changes.insert(2, (7.505e-6, 1))
-            if starts_high and number == 2:
-                changes = changes[:-1]
-            wave[f"v(q{side}{number})"] = logic(changes + (ramp_changes if number == 2 else []), 0, time)
-    return wave
+    for k in LATCH_TAPS:
+        def level(when, changes=inputs[k]):
+            return [value for start, value in changes if start <= when][-1]
+        decisions = []
+        state = 0
+        for edge in latch_edges():
+            new = int(level(edge) > LATCH_TAPS[k] + offsets[k])
+            if wrong == k and 5.05e-6 <= edge - (LATCH_STARTS[k] - 1.05e-6) < 7.05e-6:
+                new = 1 - new
+            if no_rise == k and abs(edge - LATCH_DECIDE) < 1e-12:
+                new = 0
+            if new != state:
+                decisions.append((edge + delays[k], new))
+                state = new
+        wave[f"v(q{k})"] = logic(decisions, 0, time)
+        wave[f"v(r{k})"] = [LATCH_TAPS[k]] * len(time)
+    wave["v(vtop)"] = [1.2287] * len(time)
+    return wave, plan
 
 
 def test_latch_right_decisions_and_known_offsets():
-    results = post_latch.evaluate(latch_wave(), LATCH_PLAN, VDD)
-    assert results["latch_errors"] == 0
-    # thresholds of +3.3 and -4.2 mV first flip q at the strobes where the
-    # ramp stands at +3.5 and -3.5 mV, and half a step is taken off
-    assert results["offset_p_mv"] == pytest.approx(3.0, abs=1e-6)
-    assert results["offset_n_mv"] == pytest.approx(-4.0, abs=1e-6)
+    results = post_latch.evaluate(*latch_case(), VDD)
+    assert results["errors_p"] == 0 and results["errors_n"] == 0 and results["latch_errors"] == 0
+    assert results["offset_p_mv"] == pytest.approx(2.5, abs=1e-6)
+    assert results["offset_n_mv"] == pytest.approx(-3.5, abs=1e-6)
+    # q crosses half the supply 5 ns into its 10 ns edge
     assert results["t_decide_p_ns"] == pytest.approx(15, abs=0.01)
     assert results["t_decide_n_ns"] == pytest.approx(25, abs=0.01)
+    assert results["overdrive_min_mv"] == pytest.approx(10, abs=1e-6)
+    assert results["tap_shift_search_mv"] == pytest.approx(0, abs=1e-9)
+    assert results["tap24_mv"] == pytest.approx(921.5) and results["tap18_mv"] == pytest.approx(691.2)
 
 
-@pytest.mark.parametrize("comparator", ["p1", "n2"])
-def test_latch_counts_a_wrong_decision_at_each_check(comparator):
-    assert post_latch.evaluate(latch_wave(wrong=comparator), LATCH_PLAN, VDD)["latch_errors"] == 4
+@pytest.mark.parametrize("comparator, side", [(1, "p"), (8, "p"), (9, "n"), (15, "n")])
+def test_latch_counts_a_wrong_decision_at_each_check(comparator, side):
+    results = post_latch.evaluate(*latch_case(wrong=comparator), VDD)
+    assert results[f"errors_{side}"] == 4
+    assert results["errors_p" if side == "n" else "errors_n"] == 0
+    assert results["latch_errors"] == 4
 
 
 @pytest.mark.parametrize("level", [0.0, VDD / 2])
 def test_latch_counts_a_lost_or_unresolved_hold(level):
-    wave = latch_wave()
-    wave["v(qp1)"] = [level if 3.0e-6 < t < 3.1e-6 else v for t, v in zip(wave["time"], wave["v(qp1)"])]
-    assert post_latch.evaluate(wave, LATCH_PLAN, VDD)["latch_errors"] == 1
+    wave, plan = latch_case()
+    wave["v(q1)"] = [level if 2.0e-6 < t < 2.1e-6 else v for t, v in zip(wave["time"], wave["v(q1)"])]
+    results = post_latch.evaluate(wave, plan, VDD)
+    assert results["errors_p"] == 1 and results["errors_n"] == 0
 
 
-def test_latch_offset_takes_the_rising_edge():
-    results = post_latch.evaluate(latch_wave(starts_high=True), LATCH_PLAN, VDD)
-    assert results["offset_p_mv"] == pytest.approx(3.0, abs=1e-6)
-    assert results["offset_n_mv"] == pytest.approx(-4.0, abs=1e-6)
+def test_latch_tap_kick_lowers_the_overdrive_and_shows_in_the_search():
+    wave, plan = latch_case()
+    # tap 18 3 mV up ahead of the first strobe of the +10 mV vector
+    wave["v(r9)"] = [v + 3e-3 if 7.4e-6 < t < 7.6e-6 else v for t, v in zip(wave["time"], wave["v(r9)"])]
+    wave["v(r15)"] = [v - 0.4e-3 if 22.4e-6 < t < 22.6e-6 else v for t, v in zip(wave["time"], wave["v(r15)"])]
+    results = post_latch.evaluate(wave, plan, VDD)
+    assert results["overdrive_min_mv"] == pytest.approx(7, abs=1e-6)
+    assert results["tap_shift_search_mv"] == pytest.approx(0.4, abs=1e-6)
 
 
-def test_latch_without_a_flip_fails():
-    wave = latch_wave()
-    wave["v(qp2)"] = [0.0 if t > 14.6e-6 else v for t, v in zip(wave["time"], wave["v(qp2)"])]
+def test_latch_without_a_rise_or_a_record_fails():
     with pytest.raises(MeasureError):
-        post_latch.evaluate(wave, LATCH_PLAN, VDD)
+        post_latch.evaluate(*latch_case(no_rise=8), VDD)
+    for key in ("tap", "vector_15", "decide", "step_n", "strobe"):
+        wave, plan = latch_case()
+        del plan[key]
+        with pytest.raises(MeasureError):
+            post_latch.evaluate(wave, plan, VDD)
+    wave, plan = latch_case()
+    plan["vector_1"][1][1] = 1
     with pytest.raises(MeasureError):
-        post_latch.evaluate(latch_wave(), {key: LATCH_PLAN[key] for key in ("vector", "check", "ramp")}, VDD)
+        post_latch.evaluate(wave, plan, VDD)
 
 
 # ---- Scripts as signoff runs them --------------------------------------------
@@ -369,15 +445,18 @@ def good_files():
                         "buffer_op.txt": " vdd v(vtop) v(vin)\n 1.8 1.18 1.2\n",
                         "buffer_ac.txt": (buffer_ac_wave(two_pole(buffer_frequency, 30, 1e5, 1e7), buffer_frequency),
                                           "frequency")},
-        "post_latch": {"latch_wave.txt": (latch_wave(), "time"), "latch_plan.txt": LATCH_PLAN},
+        "post_latch": {"latch_wave.txt": (latch_case()[0], "time"), "latch_plan.txt": latch_case()[1]},
     }
 
 
 FIGURES = {"post_vref": ["line_mv_per_v"], "post_tc": ["tc_ppm", "box_mv", "vtop_tc_ppm", "vtop_box_mv", "vtop_line_mv_per_v", "vref_mv",
                        "vtop_mv"],
            "post_loop": ["phase_margin_deg", "unity_hz", "dc_gain_db"], "post_startup": ["final_mv", "settle_us"],
-           "post_buffer": ["settle_us", "vtop_offset_mv", "dc_gain_db", "phase_margin_deg", "unity_mhz"],
-           "post_latch": ["latch_errors", "offset_p_mv", "t_decide_p_ns", "offset_n_mv", "t_decide_n_ns"]}
+           "post_buffer": ["settle_us", "strobe_us", "strobe_margin_us", "vtop_offset_mv", "dc_gain_db",
+                           "phase_margin_deg", "unity_mhz"],
+           "post_latch": ["errors_p", "errors_n", "latch_errors", "offset_p_mv", "t_decide_p_ns", "offset_n_mv",
+                          "t_decide_n_ns", "overdrive_min_mv", "tap_shift_search_mv", "tap2_mv", "tap24_mv", "tap18_mv",
+                          "tap31_mv", "vtop_full_mv", "vtop_fine_mv", "vbn_mv", "vbp_drop_mv"]}
 
 
 def fill(folder, files):

@@ -132,3 +132,37 @@ def test_script_fails_without_its_plan(tmp_path):
     done = subprocess.run([sys.executable, "benches/post_offset.py"], cwd=ROOT, env=settings,
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+# ---- Pauses and taps of the one-transient search -----------------------------
+
+def timing_plan(pauses=None):
+    plan = plan_of(OFFSETS_P, OFFSETS_N)
+    plan["strobe"] = [[0.5e-6, 2e-6]]
+    plan["pause"] = pauses or [[k, 0.5e-6 + (k - 1) * 2e-6 + 0.55e-6] for k in range(1, STROBES + 1)]
+    return plan
+
+
+def tap_record(kick_mv, strobe):
+    time = [k * 10e-9 for k in range(1106)]
+    edge = 0.5e-6 + (strobe - 1) * 2e-6
+    kicked = [0.65 + (kick_mv * 1e-3 if edge - 20e-9 < t < edge + 20e-9 else 0.0) for t in time]
+    return {"time": time, "v(vtop)": [1.2] * len(time), "v(tp1)": kicked, "v(tn1)": [0.95] * len(time)}
+
+
+def test_pauses_in_their_periods_pass_and_a_missed_one_fails():
+    post_offset.check_pauses(timing_plan())
+    missed = timing_plan()["pause"]
+    missed[3][1] += 2e-6
+    with pytest.raises(MeasureError):
+        post_offset.check_pauses(timing_plan(missed))
+    with pytest.raises(MeasureError):
+        post_offset.check_pauses(timing_plan(missed[:-1]))
+
+
+@pytest.mark.parametrize("kick_mv, strobe", [(0.3, 1), (-0.7, 4)])
+def test_tap_shift_ahead_of_a_strobe(kick_mv, strobe):
+    shift = post_offset.tap_shift(tap_record(kick_mv, strobe), timing_plan())
+    assert shift == pytest.approx(abs(kick_mv) * 1e-3, abs=1e-9)
+    with pytest.raises(MeasureError):
+        post_offset.tap_shift({"time": [0.0, 1e-6], "v(vtop)": [1.2, 1.2]}, timing_plan())

@@ -8,7 +8,7 @@ from measure import MeasureError
 
 VDD = 1.8
 US = 1e-6
-NAMES = ["time", "isup", "v(en)", "v(vin)", "v(xdut.vref)", "v(valid)", "v(busy)", "v(range_q)",
+NAMES = ["time", "isup", "v(en)", "v(xdut.wake)", "v(vin)", "v(xdut.vref)", "v(valid)", "v(busy)", "v(range_q)",
          "v(code0)", "v(code1)", "v(code2)", "v(code3)"]
 
 
@@ -27,7 +27,8 @@ def level_at(points, when):
     return value
 
 
-def make_wave(codes=(5, 10), ranges=(0, 1), valid_two=True, sleep_ua=0.5, awake_ua=6.0, wake_us=(8.0, 8.0)):
+def make_wave(codes=(5, 10), ranges=(0, 1), valid_two=True, sleep_ua=0.5, awake_ua=6.0, wake_us=(8.0, 8.0),
+              tail_ua=1.0, tail_us=1.0):
     en = edges([(25.02 * US, 1), (30 * US, 0), (35.02 * US, 1), (40 * US, 0)], 0)
     busy = edges([(28 * US, 1), (33 * US, 0), (38 * US, 1), (43 * US, 0)], 0)
     valid_changes = [(28 * US, 0), ((25.02 + wake_us[0]) * US, 1), (38 * US, 0)]
@@ -35,18 +36,22 @@ def make_wave(codes=(5, 10), ranges=(0, 1), valid_two=True, sleep_ua=0.5, awake_
         valid_changes.append(((35.02 + wake_us[1]) * US, 1))
     valid = edges(valid_changes, 1)
     range_q = edges([(38 * US, ranges[1])], ranges[0])
+    wake = edges([(28 * US, 1), (33 * US, 0), (38 * US, 1), (43 * US, 0)], 0)
+    tails = [(33 * US, (33 + tail_us) * US), (43 * US, (43 + tail_us) * US)]
     bits = [edges([(25.02 * US + wake_us[0] * US - 1e-9, (codes[0] >> k) & 1),
                    (35.02 * US + wake_us[1] * US - 1e-9, (codes[1] >> k) & 1)], 0) for k in range(4)]
 
     times = sorted({round(t * 1e12) / 1e12 for t in [i * 0.05 * US for i in range(0, 901)]}
                    | {edge for wave in [en, busy, valid, range_q] + bits for edge, _ in wave[1:]}
-                   | {edge + 1e-9 for wave in [en, busy, valid, range_q] + bits for edge, _ in wave[1:]})
+                   | {edge + 1e-9 for wave in [en, busy, valid, range_q] + bits for edge, _ in wave[1:]}
+                   | {end for _, end in tails} | {end + 1e-9 for _, end in tails})
     rows = []
     for when in times:
-        awake = level_at(busy, when) > 0.5 or any(a * US <= when <= b * US for a, b in [(25.02, 28), (35.02, 38)])
-        current = (awake_ua if awake else sleep_ua) * 1e-6
+        awake = level_at(wake, when) > 0.5
+        tail = any(start < when <= end for start, end in tails)
+        current = (awake_ua if awake else tail_ua if tail else sleep_ua) * 1e-6
         vref = 1.2 + (0.004 if 29 * US < when < 30 * US else 0.0)
-        rows.append([when, current, VDD * level_at(en, when), 0.4, vref, VDD * level_at(valid, when),
+        rows.append([when, current, VDD * level_at(en, when), VDD * level_at(wake, when), 0.4, vref, VDD * level_at(valid, when),
                      VDD * level_at(busy, when), VDD * level_at(range_q, when)]
                     + [VDD * level_at(bit, when) for bit in bits])
     return {name: [row[i] for row in rows] for i, name in enumerate(NAMES)}
@@ -59,8 +64,12 @@ def test_right_codes_give_known_figures():
     results = post_whole.evaluate(make_wave(), PLAN, VDD)
     assert results["code_errors"] == 0
     assert results["i_sleep_ua"] == pytest.approx(0.5, rel=1e-3)
-    # 25.02 to 33 us awake at 6 uA
-    assert results["i_avg_ua"] == pytest.approx(6.0, rel=1e-2)
+    # en at 25.02 us, asleep level to 28, 6 uA to 33, 1 uA to 34 and back
+    # within 10 % of 0.5 uA over the next microsecond from 33.9 us
+    assert results["t_asleep_us"] == pytest.approx(33.9 - 25.02, abs=0.03)
+    assert results["i_avg_ua"] == pytest.approx(32.39 / 8.88, rel=1e-2)
+    assert results["i_awake_ua"] == pytest.approx(6.0, rel=1e-2)
+    assert results["energy_pj"] == pytest.approx((5 * 5.5 + 0.9 * 0.5) * VDD, rel=1e-2)
     assert results["t_valid_us"] == pytest.approx(8.0, abs=0.01)
     assert results["vref_excursion_mv"] == pytest.approx(4.0, rel=1e-2)
 
@@ -100,3 +109,21 @@ def test_unplanned_conversion_fails():
     plan = dict(PLAN, conversion=[[0, 5]])
     with pytest.raises(MeasureError):
         post_whole.evaluate(make_wave(), plan, VDD)
+
+
+def test_current_that_never_returns_to_sleep_fails():
+    with pytest.raises(MeasureError):
+        post_whole.evaluate(make_wave(tail_us=4.0), PLAN, VDD)
+
+
+def test_energy_grows_with_the_tail():
+    short = post_whole.evaluate(make_wave(tail_ua=1.0), PLAN, VDD)["energy_pj"]
+    long = post_whole.evaluate(make_wave(tail_ua=2.0), PLAN, VDD)["energy_pj"]
+    assert long > short
+
+
+def test_missing_wake_fails():
+    wave = make_wave()
+    del wave["v(xdut.wake)"]
+    with pytest.raises(MeasureError):
+        post_whole.evaluate(wave, PLAN, VDD)

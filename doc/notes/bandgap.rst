@@ -91,3 +91,132 @@ benches/post_startup.py, which has its own tests. The core overshoots by about
 0.56 V after a 1 us ramp and needs 420 to 620 us to come within 1 mV of its
 final value (startup bench at tt, ss_cold and ff_hot, schematic), inside the
 1000 us limit but with less margin than first reported.
+
+9 Matching slip in both views passed every row
+----------------------------------------------
+
+The only row on the drawn core was core_tc, at the specification's 120 ppm/C,
+and no row held the reference's value. With the six end dummies of the
+resistor array wired in series with R2 and R2' in both views (73 and 71
+units), LVS matched, the reference rose by 34.5 mV and its temperature
+coefficient to 90 ppm/C, and every row passed. Two project rows of the core's
+configuration now hold the drawn core near its design, and the planted fault
+tests/faults/res_end_dummies_both_views.patch makes that slip. The rows are
+given in the following table. Both read the tc bench on the extracted core.
+
+================ ============ ======================= ==============================
+Row              Figure       Limit                   Where
+================ ============ ======================= ==============================
+core_tc_design   tc.tc_ppm    at most 20 ppm/C        tt, ss_cold, ff_hot, each at
+                                                      1.62, 1.8 and 1.98 V
+core_vref        tc.vref_mv   1227.5 to 1252.5 mV     tt, 1.8 V
+================ ============ ======================= ==============================
+
+The drawn core's coefficient is 8.9 to 9.6 ppm/C, so the limit of 20 ppm/C
+leaves 10 ppm/C of margin. One unit more in R2 gives 23.1 to 24.3 ppm/C and
+raises the reference by 8.2 mV (``signoff sim signoff/bg_core.toml tc
+--corner tt,ss_cold,ff_hot --schematic`` with a unit added), so this row
+catches a slip of a single unit that the window below lets through.
+
+The tc bench prints vref_mv from its operating point at the corner's
+temperature and supply, and at tt this is the 27 C, 1.8 V figure that the vref
+bench also gives (1240.2 mV from both, extracted). The core's configuration
+lists only the tc bench, so the row reads tc.vref_mv. The schematic gives
+1240.16 mV at tt (``signoff sim signoff/bg_core.toml tc --corner tt
+--schematic``), and the design value is taken as 1240 mV. Over 30 mismatch
+samples at tt the reference has a sigma of 4.17 mV with the core extracted and
+3.65 mV on the schematic (``signoff sim signoff/backuprailgauge.toml vref
+--corner tt``, without and with ``--schematic``). The window is the design
+value plus or minus three times the larger sigma, 12.5 mV. A drawn core whose
+nominal reference lies outside it is further from the design than the
+mismatch of a part would place it. The extracted 1240.16 mV lies 12.3 mV
+inside both bounds, and the slip's 1274.7 mV is 22 mV beyond the upper one. A
+single unit of R2 (8.2 mV, about two sigma) stays inside, and core_tc_design
+covers it. The row stands at tt alone, because the design value and its sigma
+are figures of the typical corner. At ss_cold and ff_hot the reference is
+1241.75 and 1237.14 mV (extracted, 1.8 V), inside the same window.
+
+The figures of the drawn core and of the planted fault are given in the
+following table, extracted. Those of the core come from ``signoff run -j 2
+signoff/bg_core.toml``, and those with the fault from ``signoff sim
+signoff/bg_core.toml tc --corner tt,ss_cold,ff_hot`` on a copy with the patch
+applied and the layout rebuilt. The vref figures are at 1.8 V, and each TC
+range spans the three supplies.
+
+========== ============== ============ ============== ============
+Corner     TC (ppm/C)     vref (mV)    TC, fault      vref, fault
+========== ============== ============ ============== ============
+tt         9.09 to 9.22   1240.16      90.0 to 90.3   1274.7
+ss_cold    9.42 to 9.57   1241.75      90.6 to 90.9   1273.2
+ff_hot     8.89 to 9.01   1237.14      89.6 to 89.9   1276.6
+========== ============== ============ ============== ============
+
+The fault's entry names core_vref, which needs one run at tt. The existing
+fault tests/faults/res_end_dummies_in_series.patch, the same slip in the
+layout alone, is still caught by LVS.
+
+10 Start-up slow at high R and C
+--------------------------------
+
+The drawn core met the 1000 us start-up limit at the locked corners, but a grid
+of 40 corners inside the specification's ranges (``make grid``, recorded in
+the crossing figures) showed 1022.5 us at fs, 1.62 V, 70 C with R and C high,
+and 885 to 1022 us at every high-R-and-C corner, after a 1 us ramp with both
+cells extracted. The start-up bench's waveforms of vref, pg, the sense node
+and the OTA tail at that corner show three phases.
+
+- The injector pulls pg 0.2 to 0.3 V under its final value within 8 to 15 us.
+  While pg falls, the gate-drain capacitance of P1 holds vref down, so the
+  sense sees vref rise only once P1 carries several times its final current.
+- vref then sits at the rail. Both resistor branches are limited by their
+  resistors, the OTA inputs sit at one Vbe with 25 to 45 mV between them, and
+  the OTA lifts pg at 40 to 90 nA into about 54 pF (the 12.8 pF of xcc and
+  41 pF of mirror gates). This took 200 to 250 us.
+- The last approach was set by xcv. With Cv on vref and R2 on the loop's
+  positive path, vref relaxed with a time constant of about 1.5 R2 Cv, 140 us
+  at high R with 8.2 pF, and took 500 us to come within 1 mV.
+
+Two changes mend the last two phases at their cause. A diode-connected HVT
+pfet (xpc, W=0.84 L=2, body at vdd) from vref to pg lifts pg to one threshold
+under vref while vref sits near the supply, which ends the second phase in
+about 40 us. Settled, it has 0.12 to 0.62 V across it, far under its
+threshold, and the final vref moved by 0.1 mV at most over the grid. xcv is
+cut from 8.2 to 2.05 pF (32 by 32 um). Smaller values slow the start-up
+again, because the doublet then gives way to an underdamped approach (0, 0.5,
+2, 3.2, 4 and 8.2 pF gave 460, 437, 350 to 362, 426, 496 and 763 us at fs,
+1.62 V, 70 C, high R and C, schematic, with the clamp). The injector was
+kept, because its speed sets only the first 15 us.
+
+The figures are given in the following table, from the startup bench with
+both cells extracted (``signoff sim signoff/backuprailgauge.toml startup
+--corner tt,ss_cold,ff_hot`` and ``signoff sim signoff/outside/grid.toml
+startup`` at the 40 grid corners), before at 49f615b and after this change, in
+us for the 1 us and the 1 ms ramp.
+
+============================ ================ ================
+Corner                       Before           After
+============================ ================ ================
+tt                           719.1, 476.3     287.9, 76.6
+ss_cold                      856.5, 680.3     359.6, 198.7
+ff_hot                       604.8, 315.3     315.6, 62.6
+grid, slowest after 1 us     1022.5 (fs, lv,  359.6 (ss, lv,
+                             hot, RC high)    cold, RC high)
+grid, slowest after 1 ms     810.1            214.8
+============================ ================ ================
+
+The grid's five slowest after the change all follow the 1 us ramp and lie
+within 6 us of each other: ss at 1.62 V, 0 and 70 C, sf, tt and fs at 1.62 V,
+with R and C high (359.6, 358.1, 355.0, 354.8 and 354.3 us). Ramps of 10 us,
+100 us and 10 ms at ss_cold, fs at 1.62 V and 70 C, and ff_hot, schematic,
+settled in 289 to 360 us and never stuck. The core loop's phase margin fell
+from 65.8 to 61.7 degrees at its worst grid corner (ss, 1.98 V, 0 C, R and C
+low, ``signoff sim signoff/outside/grid.toml loop``, extracted), and the 68 to
+70 degrees of note 7 are now 63.1 to 65.5 at the locked corners.
+
+The aim of 300 us is not reached. Four further attempts at the slowest
+corners, schematic, gave no gain: a wider clamp (W=2 L=1, 358 to 389 us), a
+three times weaker injector (L=12, 370 to 388 us), xcc cut to 8.2 pF (395 to
+413 us, and less phase margin), and a current-sensing release of the injector
+through a replica of the mirror unit (480 us before the clamp, against 479 us
+without it). What remains is the loop's own settling after the OTA's slew,
+with a unity-gain frequency of 2.0 to 2.7 kHz.

@@ -3,7 +3,8 @@ Reference buffer and ladder design notes
 ========================================
 
 Each note gives a failure met while ref_buf and the ladder were designed, its cause and the fix. The figures
-come from the buffer bench and from transients of the buffer, ladder and comparator inputs, all on the schematic.
+come from the buffer bench and from transients of the buffer, ladder and comparator inputs, on the schematic unless
+a note names the extracted layout.
 
 1 Mirror charge on the ibias line at wake
 =========================================
@@ -221,3 +222,159 @@ pair's DIBL through the cascode and 0.07 mV is the tail. vref's own line adds
 0.27 mV. A W=30 L=10 load took 0.14 mV off the W=18 L=6 one. W=40 L=10 and
 W=36 L=12 gave nothing more, and an L=2 cascode cost 20 degrees of margin.
 A PMOS cascode on the load has no headroom at 1.62 V with vtop at 1.23 V.
+
+11 No wake margin with the real core
+====================================
+
+The buffer bench drove ref_buf from an ideal 1.2 V and 20 nA. It now drives
+it from bg_core and bg_startup as in the top level, with the top level's
+wire-load estimates on vref, vtop and ibias and the comparator bank of the top
+level as the load. The transient starts from the operating point with the
+buffer asleep, so the core has settled when ``en`` rises 2 us later. The post
+script prints strobe_us, the first strobe 4 clock periods after wake (wake
+rises on the clock edge of cycle 0 and the strobe is the high half after the
+edge of cycle 4), and strobe_margin_us, the strobe less the wake settling. The
+project row buffer_strobe_margin asks for at least 1 us at every corner.
+
+With the real core the margin was gone at ss_cold. The following table gives
+the committed ref_buf in a copy of the project against the current design,
+both with the core, the start-up and ref_buf extracted (run of
+``signoff sim signoff/outside/grid.toml buffer`` at the corners given, the
+committed ref_buf at 2026-12-23T22:58Z and the current one at
+2026-12-23T23:24Z, both with the 2.05 pF xcv of bg_core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling, us, before
+     - Margin, us, before
+     - Settling, us, after
+     - Margin, us, after
+     - buf_awake_ua, before / after
+   * - tt
+     - 3.25
+     - 0.75
+     - 3.14
+     - 0.86
+     - 5.99 / 6.52
+   * - ss_cold
+     - 4.02
+     - -0.02
+     - 3.83
+     - 0.17
+     - 4.97 / 5.27
+   * - ff_hot
+     - 2.64
+     - 1.36
+     - 2.61
+     - 1.39
+     - 7.54 / 8.48
+   * - g_tt_lv_hot_rchigh
+     - 3.64
+     - 0.36
+     - 3.18
+     - 0.82
+     - 5.85 / 6.32
+   * - g_ff_lv_hot_rchigh
+     - 3.64
+     - 0.36
+     - 4.32
+     - -0.32
+     - 5.62 / 6.26
+
+The wake at ss_cold was read node by node in a scratch copy of the run's deck
+(ref_buf and core extracted, 9 us transient). ibias is 15.1 nA there, so the start
+mirror gives 121 nA, and pa had to fall 1.04 V to the Vgs of the standard-Vt
+diode. The 320 nA vbn line then slewed its 0.6 pF of gate, and the tail pulled
+the load's mirror node down from vdd. vtop began to rise 1.2 us after wake.
+The rest is the ladder. With vtop forced to its final value 10 ns after wake
+in the same deck, tap 19 still needed 2.79 us to come within 1 mV, because the
+2 MOhm ladder charges the comparator inputs. Even a buffer that settled at once
+would leave 1.2 us at ss_cold. vref's kick at wake (-2.3 mV at ss_cold with the
+2.05 pF xcv) recovers within 1 mV before vtop settles and does not set the
+figure.
+
+The start mirror's PMOS diode and its copies (xmpa, xmn0, xmn1) are now LVT,
+which also answers note 12. pa falls only 0.57 V, and vtop rises 0.45 us
+earlier at ss_cold with the schematic of ref_buf in the scratch deck (settling
+3.97 us before and 3.66 us after). The copies now work at a larger Vsd than their
+diode, so the tail rose 7 % (238 to 255 nA a unit at ss_cold).
+
+Doubling the vbn and vbp lines to 640 nA into two-unit diodes was tried as
+well (extracted, all 40 grid corners, 2026-12-23T22:13Z). It gained another
+0.2 us at ss_cold (margin 0.37 us) and 0.1 us at tt, for 1.2 uA more while
+awake, but at fast and typical process, 1.62 V, 70 C with high R and C tap 19
+then rose 1.1 to 1.5 mV above its final value 3.5 us after wake and came back
+with a time constant of about 1.3 us, so the settling grew to 4.05 to 4.45 us.
+vtop stays within 0.6 mV there, and the hump follows the slow settling of
+comparator 3's preamplifier outputs (2.2 MOhm loads), so it comes from the
+tap's load. With the LVT change alone the same hump reaches 1.16 mV at
+g_ff_lv_hot_rchigh extracted (0.75 mV on the schematic), so the margin there
+is -0.32 us against 0.36 us before. The line doubling was taken out.
+
+The row is not met. Its worst corners with the current design (extracted,
+2026-12-23T23:24Z) are g_ff_lv_hot_rchigh (-0.32 us), g_fs_lv_hot_rchigh
+(-0.14 us), g_sf_lv_cold_rchigh (0.07 us), ss_cold (0.17 us) and
+g_sf_hv_cold_rchigh (0.23 us). Over the 40 grid corners and tt (runs of
+2026-12-23T23:24Z and 23:35Z, g_ss_lv_cold_rchigh and g_ff_hv_hot_rclow taken
+from the ss_cold and ff_hot runs, which are the same corners), 22 miss 1 us:
+every corner with high R and C, tt, and g_ff_lv_hot_rclow (0.86 us). The phase
+margin lies between 85.6 and 90.0 degrees. The buffer's share at ss_cold is now about
+1 us, and the rest belongs to the ladder and the comparator inputs, so the
+margin needs a faster ladder or quieter comparator inputs, or a fourth settle
+cycle.
+
+12 Start-mirror cascode in triode
+=================================
+
+xmac, the cascode of the start mirror, sat at the edge of triode at ss, 1.62 V,
+0 C, because its drain is one Vgs of the standard-Vt PMOS diode below vdd and
+its gate two NMOS Vgs above vss. An LVT diode gives it the headroom. The
+operating point of xmac from a .op of the buffer bench at ss_cold (schematic
+ref_buf, extracted core, 2026-12-23) is given in the following table.
+
+========================= ============ ============ ============ ============
+Design                    Vds (V)      Vdsat (V)    Id (nA)      Vgs of xmpa
+========================= ============ ============ ============ ============
+Standard-Vt xmpa          0.049        0.049        121          1.043
+LVT xmpa, xmn0, xmn1      0.314        0.048        121          0.564
+========================= ============ ============ ============ ============
+
+The enable switch xmas now drops 0.21 V, since its gate is at vdd and its
+source 0.85 V above vss, and it works saturated in series with the cascode.
+LVT copies leak more asleep: the buffer draws 3.0 nA asleep at ff_hot against
+0.78 nA before, and 10 nA at fs, 1.62 V, 70 C.
+
+The LVT copies also follow the supply more. vtop's line regulation went from
+2.29 to 3.37 mV/V at tt, 1.62 V, 0 C with R and C low, and from 2.55 to 3.75
+mV/V at sf there, while vref's own stayed near 0.8 mV/V (tc bench at those two
+grid corners, core and ref_buf extracted, ``signoff sim
+signoff/outside/grid.toml tc``, before in a copy at 49f615b and after on the
+current design, 2026-12-23). The growth is in the buffer's tail, whose copies
+now see their Vsd change with vdd at a lower output resistance. The stretch row
+vtop_line was already unmet and stays listed with the new figures.
+
+13 fb coupling onto vin
+=======================
+
+In the layout vin ran beside fb in the channel and over the pair, and met3
+straps of both rose side by side for about 50 um. fb swings 0 to 1.23 V at
+every wake, and 7.40 fF from fb was the largest capacitance on vin. vin and
+fb now each rise on a single strap with a vss strap between them, and a vss
+bus lies between them in the channel and in both pair rows. The extracted
+figures are given in the following table, from the ref_buf netlist that
+signoff extracted for the buffer runs (before at 2026-12-23T21:43Z, after from
+``signoff run signoff/ref_buf.toml`` at 2026-12-23T23:32Z).
+
+=================================== ============ ============
+Capacitance                         Before (fF)  After (fF)
+=================================== ============ ============
+vin to fb                           7.40         0.78
+vin to vss                          4.02         13.04
+vin, total                          19.0         18.4
+fb, total                           19.1         20.2
+=================================== ============ ============
+
+The cell grew from 6 881 to 7 029 um2. The phase margin is 87.1, 86.4 and
+87.7 degrees at tt, ss_cold and ff_hot (extracted, with the core).

@@ -105,3 +105,109 @@ transient, and the run at tt took 14 CPU-minutes with no wrong code (``signoff s
 codes --corner tt``, core and buffer extracted). ``make codes5`` then ran its five samples side
 by side on 8 cores beside three whole runs, eight ngspice processes in all, and gave no wrong code in any sample.
 The awake vtop of the samples lay between 1222.7 and 1235.8 mV.
+
+8 Latch and offset testbenches on the real chain
+------------------------------------------------
+
+Both testbenches took their taps from ideal sources on a typed 1.18 V ladder top and biased the tails from ideal
+300 nA diodes. The converter's chain gives a ladder top of about 1228 mV and tail currents of 217 to 401 nA over
+the corners, so both now drive the comparators as the converter does. bg_core, bg_startup and ref_buf are
+simulated as extracted from the drawn core, and the ladder and the comparators as schematics.
+
+The latch testbench has one bg_core, bg_startup, ref_buf and ladder, loaded by a full bank of fifteen
+comparators on vbn and vbp from ref_buf. Comparators 1 and 9 are judged in the full range (taps 2 and 18) and
+comparators 8 and 15 in the fine range (taps 24 and 31), each on its own 100 kOhm source and supply, and the other
+eleven share one source. fine is switched between the ranges through a kit buffer, so that one ladder carries
+both ranges with its own load, as in operation. A ladder for each range would need a second buffer and with it a
+second core, because bg_core has one ibias output. Two operating points, awake in each range, measure the taps,
+and every input is placed 10 mV and 0.5 V either side of its measured tap. One transient then pauses wherever an
+input or fine changes. The clock is gated off by a kit gate for the 3 us after the range change, as in a
+conversion, and at the end, when en falls and the asleep current is read. The two comparators of the first
+testbench that sat asleep with their bias pins tied to the rails were removed, because the judged comparators are
+now read asleep behind the sleeping buffer. The offset of comparators 8 and 15 is found by four strobes of
+successive approximation over 16 mV, and the decision time is read at 1 mV over the threshold found.
+
+The offset testbench has one bg_core, bg_startup and ref_buf driving two ladders in the fine range, each loaded
+by sixteen comparators (eight comp_p on taps 17 to 24, seven comp_n on taps 25 to 31 and one more comp_n on
+tap 25 or 26). Every tap then carries one comparator as in the bank, except two taps with two. Two comparators on
+every tap would have doubled the kickback that each decision sees at its tap. The second ladder doubles the
+buffer's load to about 1.2 uA of its 5.1 uA tail, which lowers vtop by about 12 mV through the buffer's output
+resistance of about 20 kOhm, and moves no threshold against its own tap. An operating point measures every tap, and the search of each comparator is placed about its own tap.
+The six strobes of the search now run in one transient, 2 us apart, because each strobe had taken a transient of
+its own from an operating point, and the operating point of the chain needs about 800 iterations of gmin
+stepping. At 1 us between strobes the kick of the last strobe still held the taps up to 0.53 mV off at the next
+one, and at 2 us it is below 0.06 mV. The post script fails a run whose pauses do not fall one to a strobe
+period.
+
+The latch figures without mismatch are given in the following table (``signoff sim
+signoff/backuprailgauge.toml latch --corner CORNER``, runs ended on 2026-12-23 between 22:40 and 22:50 UTC).
+
+======================== ========== ========== ==========
+Figure                   tt         ss_cold    ff_hot
+======================== ========== ========== ==========
+errors_p                 0          0          0
+errors_n                 0          0          0
+tap 2, mV                76.80      76.83      76.67
+tap 18, mV               691.16     691.41     689.97
+tap 24, mV               921.54     921.87     919.96
+tap 31, mV               1190.32    1190.84    1188.32
+vtop, mV                 1228.7     1229.2     1226.6
+comp_p current in reset  279 nA     217 nA     375 nA
+comp_n current in reset  301 nA     242 nA     401 nA
+vbn, mV                  580.4      608.9      545.4
+vdd - vbp, mV            1039.8     1083.3     974.7
+least overdrive, mV      7.98       7.98       6.70
+offset p / n, mV         -0.5/-0.5  -0.5/-0.5  +0.5/-0.5
+decision time p / n, ns  9.6/4.5    27.3/6.4   5.7/3.7
+asleep p / n, nA         0.77/0.42  1.25/0.43  0.57/0.46
+CPU time, s              111        168        123
+======================== ========== ========== ==========
+
+The least overdrive is the smallest distance, in the right direction, between an input and its tap as the tap
+stands just ahead of a judged strobe. It is below 10 mV because a 0.5 V step of a comparator's own input, made
+0.45 us earlier, still holds its tap up to 3.3 mV off at ff_hot. The first testbench read no latch error at any
+corner and ran in 49 CPU-seconds at tt. Its asleep current of 0.05 nA was read on comparators that had never
+been awake. The asleep current is now read 2 to 3 us after the buffer sleeps, which gives 0.4 to 1.3 nA a
+comparator.
+
+The input capacitance is now read at the vin pin through its 100 kOhm source, because the tap pin has no source of
+its own. It reads 102 fF (comp_p) and 34 fF (comp_n) at tt, where the first testbench read 94 and 13 fF at the
+tap pin.
+
+The operating point leaves the SR latches of the comparators balanced, and each comparator then draws about
+5.5 uA (comp_p) and 6.5 uA (comp_n) through its latch at tt, against 0.28 and 0.30 uA once strobed. A transient
+that starts asleep from that point read 1.6 and 2.0 uA asleep, against 0.8 and 0.4 nA after a conversion. Every current of the latch
+testbench is read from the transient after the latches have been strobed.
+
+The offset sigmas of two mismatch samples at each corner are given in the following table, before and after the
+change (``signoff sim signoff/backuprailgauge.toml offset --corner CORNER``, comparators schematic, bg_core,
+bg_startup and ref_buf extracted after the change). The runs before ended on 2026-12-23 between 21:41 and
+21:51 UTC, and those after between 22:55 and 23:00 UTC.
+
+======== ================== ================== ================== ==================
+Corner   comp_p before      comp_p after       comp_n before      comp_n after
+======== ================== ================== ================== ==================
+tt       3.12 / 2.22 mV     2.00 / 2.22 mV     2.24 / 2.05 mV     2.68 / 2.89 mV
+ss_cold  2.85 / 1.98 mV     2.53 / 2.56 mV     2.06 / 2.16 mV     2.61 / 2.96 mV
+ff_hot   3.18 / 2.42 mV     1.53 / 2.11 mV     2.16 / 2.26 mV     2.68 / 2.89 mV
+======== ================== ================== ================== ==================
+
+Every figure meets the 4 mV limit. The draws are not the same as before, because the deck's devices come in
+another order, so a figure can move by the scatter of a 16-draw sigma (about 18 %). The comp_n sigma is higher in
+all six samples and in the model bench's own draw (3.26 mV at tt against 2.34 mV), which is more than that
+scatter. Its cause has not been isolated. A likely part is that each comp_n tap now has a source resistance of
+about 0.2 MOhm against the input's 100 kOhm, so that the kickback of each decision, which mismatch makes
+unequal, no longer cancels between the two inputs. The taps stood within 0.06 mV of their operating point ahead
+of every strobe. The ladder top was 1227.3 and 1209.5 mV in the two samples at tt, as the core's own mismatch moves
+vref.
+
+A run of two samples took 201 CPU-seconds at tt, 305 at ss_cold and 198 at ff_hot, against 138, 187 and 150
+before, on a machine shared with other runs. Run side by side on the deck of the first sample at tt, the old
+testbench took 48 CPU-seconds and the new one 94. The real core adds its mismatch parameters to the deck, which
+raises ngspice's subcircuit expansion from about 34 to 70 s a sample. The latch testbench, run side by side in the
+same way at ff_hot, took 39 CPU-seconds before and 70 after.
+
+At the first pause of each transient, after an operating point that needed gmin stepping, ngspice prints
+``doAnalyses: Too many iterations without convergence`` where it prints ``pause requested`` at every later
+pause. The transient resumes from that point, and the taps, decisions and searches after it agree with those
+after the other pauses.

@@ -30,15 +30,18 @@ joins the two gates it drives.
 -------------------
 
 The resistor array lies at the bottom, turned so that its bars run along x,
-and brings every chain end out on met2 at its upper edge. Above it a channel
-holds one met2 bus for each net that joins two blocks. Above the channel
+and brings every chain end out on met2 at its upper edge. R3 is chained from
+ne, so that its nb end leaves beside the nb end of R2'. Above the array a
+channel holds one met2 bus for each net that joins two blocks. Above the channel
 stand the pg mirror, then the OTA load, then the two rows of the OTA pair
 with the pnp array and the tail mirror beside them. The two capacitors sit
 on their own area to the right of the load and the pnp array. Every block
 carries its nets on met2 buses over the fingers, and a vertical met3 strap
-joins each block bus to its channel bus. The pair's inner nodes (s1, s2) are
-strapped from one row of the quad to the other. Every port is labelled on its
-channel bus.
+joins each block bus to its channel bus. Each strap is placed as close as it
+can go to the straps already on its channel bus, and each channel bus runs
+from its first strap to its last (section 6.10). The pair's inner nodes (s1,
+s2) are strapped from one row of the quad to the other. Every port is labelled
+on its channel bus, at the bus's left end.
 
 The size of xcv is set by ``XCV_W, XCV_L`` on the first line of ``bg_core()``.
 The schematic's w and l must follow it, because LVS compares capacitor sizes.
@@ -60,9 +63,10 @@ R2, R2', R3 (144 units)      3 rows of 51 bars at 1.2 um pitch: 48 active, a dum
                              of every row and one in the middle. Each resistor's centroid is at
                              the array's centre (below).
 xm1a, xm1b, xm2a, xm2b       cross-coupled quad of W=20 fingers, two for each device on
-                             opposite corners: rows D a c d b D and D b d c a D, so every
-                             device has its centroid at the centre of the quad
-xm3a-c (A), xm4a-c (B)       D A B B D A A B D, both centroids on the middle dummy
+                             opposite corners: rows D a c b d D over D d b c a D, so every
+                             device has its centroid at the centre of the quad and the two
+                             inputs (a b and c d) alternate A B A B over B A B A
+xm3a-c (A), xm4a-c (B)       D A B B D A A B D on one row, both centroids on the middle dummy
 P1 (A), P2 (B), pbias (C),   D A B T A B B D A B A C A B D, A and B centred on the middle
 ptail (T)                    dummy, C and T placed symmetrically about it
 xcc, xcv                     MIM capacitors on their own area, no other met3 near them
@@ -75,7 +79,15 @@ X = 3, and the remaining 66 pairs go alternately to R2 and R2', so that 69,
 69 and 6 units are placed. Each chain runs through its units row by row,
 linking neighbouring heads on met2 tracks in the channels between the rows
 and changing rows through met3 lanes at the array's sides. Every dummy head
-is tied to a vss track, so LVS drops the dummies.
+is tied to a vss track, so LVS drops the dummies. The channel below row 2
+also holds the three exit tracks of the chain ends, and the channel below
+row 1 keeps three empty track slots of the same depth, so that the three rows
+stand at one pitch of 112.8 um. Each resistor's units then sum to zero in
+both coordinates, and its centroid lies at the array's centre (section 6.11).
+
+The load stays on one row. With three units a side, two rows would put two
+units of each device in one row and one in the other, and the two centroids
+would then lie a third of the row pitch apart.
 
 4 Figures of the bandgap cells
 ------------------------------
@@ -88,11 +100,13 @@ both decks (KLayout and Magic's full rules).
 Cell         Area (um2)   Wiring (fF)  Devices matched  DRC          Run time
 ============ ============ ============ ================ ============ ============
 bg_startup   147          30.8         4                no violation 9 s
-bg_core      72 784       4 032        180              no violation 41 s
+bg_core      68 959       3 454        180              no violation 114 s
 ============ ============ ============ ================ ============ ============
 
 The run time is the wall time of ``signoff run signoff/CELL.toml`` on this
-machine, with DRC, LVS, extraction, the three corners and the planted fault.
+machine, with DRC, LVS, extraction, the three corners and the planted faults.
+bg_core's figures come from ``signoff run -j 2 signoff/bg_core.toml`` on two
+cores, with xcv at 32 x 32 um and both of its faults.
 The rows of the two configurations are given in the following table,
 extracted layout against schematic.
 
@@ -120,7 +134,9 @@ The start-up bench simulates the extracted bg_startup with the bg_core
 schematic, and the tc bench the extracted bg_core with the other cells'
 schematics.
 
-The area and wiring of bg_core are those with xcv at 64 x 64 um. The
+With xcv at 64 x 64 um, the shorter channel buses of section 6.10 took
+bg_core from 72 784 to 72 300 um2 and its wiring from 4 032 to 3 715 fF
+(``signoff run --only pex,lvs signoff/bg_core.toml``). The
 core_startup figures come from the CI run of ``signoff run
 signoff/bg_startup.toml`` after the start-up bench began to load ibias with the
 new ref_buf's diode stack, and were not run on the schematic at that point.
@@ -145,7 +161,10 @@ fingers, and gates rise to met2 buses above them. The load rows, whose
 fingers reach more than 14 um above their taps, have a second tap above the
 gate buses. Each net is chained up its column by vertical met3 straps. A net
 with chains in both columns, and every port, has a met2 bus in the channel,
-and every port is labelled on its channel bus. Fingers with L=0.15 um get a
+and every port is labelled on its channel bus. vin and fb each rise on a
+single met3 strap from the channel through their gate buses over the pair,
+with a vss strap between them, and a vss bus lies between them in the channel
+and in each pair row (failure 6.13). Fingers with L=0.15 um get a
 0.33 um poly head for their gate contact, as in the kit's PCell. The bandgap
 cells have no gate that short, so their geometry is unchanged.
 
@@ -168,8 +187,7 @@ xmt0..15 (T), xmbn (N),      two rows, D T T T T N T T T T D and D T T T T K T T
 xmsk (K)                     tail units form four quads with the vbn diode and its copy in the
                              middle column, a dummy at each row end
 xma0..7 (A), xmd (M)         3 x 3 array, A A A, A M A and A A A, xmd at the centre
-xmpa, xmn0, xmn1             xmn0 xmpa xmn1 side by side in the bias pfet row, the 1:2 copy
-                             placed about its diode
+xmpa, xmn0, xmn1             side by side in the bias pfet row, all three LVT
 ============================ ================================================================
 
 Each device of the first three groups is two fingers of half its width. The
@@ -188,28 +206,25 @@ following table, in the form of section 4.
 ============ ============ ============ ================ ============ ============
 Cell         Area (um2)   Wiring (fF)  Devices matched  DRC          Run time
 ============ ============ ============ ================ ============ ============
-ref_buf      6 881        642          51               no violation 131 s
+ref_buf      7 029        657          51               no violation 100 s
 ============ ============ ============ ================ ============ ============
 
 The buffer bench gives the figures in the following table, on the extracted
-layout from ``signoff run signoff/ref_buf.toml`` and on the schematic from
-``signoff sim signoff/ref_buf.toml buffer --schematic --corner
-tt,ss_cold,ff_hot``. Only the phase margin is a row (buffer_stability, at
-least 45 deg).
+layout from ``signoff run -j 2 signoff/ref_buf.toml`` (2026-12-23T23:32Z), with
+ref_buf driven by the schematic of bg_core and bg_startup, which that
+configuration does not list. Only the phase margin is a row (buffer_stability,
+at least 45 deg). The earlier figures of this section came from the bench with
+an ideal 1.2 V and 20 nA in place of the core, and the schematic was not rerun
+with the core.
 
-================================ ============== ============ ============
-Figure                           Corner         Extracted    Schematic
-================================ ============== ============ ============
-Phase margin (deg)               tt             86.97        80.88
-Phase margin (deg)               ss_cold        86.57        79.57
-Phase margin (deg)               ff_hot         88.12        83.27
-Unity-gain frequency (MHz)       tt             27.3         62.3
-Unity-gain frequency (MHz)       ss_cold        28.4         63.2
-Unity-gain frequency (MHz)       ff_hot         24.7         56.6
-Wake settling (us)               tt             3.20         3.02
-Wake settling (us)               ss_cold        3.81         3.64
-Wake settling (us)               ff_hot         2.72         2.53
-================================ ============== ============ ============
+================================ ============ ============ ============
+Figure                           tt           ss_cold      ff_hot
+================================ ============ ============ ============
+Phase margin (deg)               87.10        86.45        87.71
+Unity-gain frequency (MHz)       21.8         18.2         26.3
+Wake settling (us)               3.18         3.84         3.39
+Strobe margin (us)               0.82         0.16         0.61
+================================ ============ ============ ============
 
 A trial run of the extracted deck at tt without the capacitors on vout and fb
 gave the schematic's 62 MHz again. That wiring (54 and 19 fF) therefore
@@ -221,7 +236,8 @@ the wake settling by about 0.2 us.
 
 bg_startup passed DRC and LVS at its first run. Failures 6.1 to 6.5 were met
 on the bandgap cells, the first on both and the others on bg_core. Failures
-6.6 to 6.9 were met on ref_buf.
+6.6 to 6.9 were met on ref_buf, 6.10 to 6.12 on bg_core in its review and
+6.13 on ref_buf in its review.
 
 6.1 Wire-load capacitors refused by LVS
    LVS stopped on the cw capacitors of both schematics, which are ideal
@@ -280,6 +296,78 @@ on the bandgap cells, the first on both and the others on bg_core. Failures
    23 MHz at tt. Each bus now ends at its last strap, which leaves 54 and
    19 fF and 27 MHz (section 5.3).
 
+6.10 Channel wiring on the OTA nets of bg_core
+   Every channel bus of bg_core ran across the whole cell, 358 um, although
+   amp, mir and ne had their straps within 4 to 8 % of it. Each strap also
+   went to the left end of its block bus, and R3's nb end left the array at the
+   far end from that of R2'. Each strap now goes as close as it can to those
+   already on its bus, R3 is chained from ne, and each bus ends at its last
+   strap. The thirteen buses fell from 4 657 to 639 um in all, of which vss
+   takes 338 um and ne 190 um. The wiring on the OTA's nets is given in the
+   following table, extracted by ``signoff extract signoff/bg_core.toml
+   bg_core`` with xcv at 64 x 64 um in both layouts.
+
+   ============ ============ ============
+   Net          Before (fF)  After (fF)
+   ============ ============ ============
+   na           187.8        143.5
+   nb           189.0        117.8
+   amp          166.6        109.6
+   mir          243.1        205.2
+   nc           123.5        78.4
+   ne           74.9         42.0
+   vref         483.6        437.6
+   ============ ============ ============
+
+   The phase margin of the core loop is given in the following table, from
+   ``signoff sim signoff/backuprailgauge.toml loop --corner
+   tt,ss_cold,ff_hot`` with the core extracted. The first two columns have
+   xcv at 64 x 64 um, and the last is the repaired layout with xcv at
+   32 x 32 um and the bg_startup of the same working tree.
+
+   ========== ============ ============ ==================
+   Corner     Before (deg) After (deg)  After, xcv 32 (deg)
+   ========== ============ ============ ==================
+   tt         67.15        67.31        64.26
+   ss_cold    68.05        68.21        65.51
+   ff_hot     66.33        66.50        63.10
+   ========== ============ ============ ==================
+
+   The margin moves by less than 0.2 deg, because the poles of na and nb lie
+   above 1 MHz, far from the unity-gain frequency of 1.9 to 3.1 kHz, and amp
+   carries the 12.8 pF of xcc once the level above joins it to pg.
+
+6.11 Resistor rows at two pitches
+   The channel below row 2 held the three exit tracks of the chain ends
+   besides its link tracks, so row 1 stood 110.4 um above row 0 and row 2
+   112.8 um above row 1. A resistor's centroid along the bars then moves with
+   its share of units in the middle row. R2, R2' and R3, with 25, 21 and 2 of
+   their 69, 69 and 6 units there, had their centroids 0.435, 0.365 and
+   0.400 um from the array's centre and up to 0.070 um apart. The channel
+   below row 1 now keeps three empty track slots, both pitches are 112.8 um,
+   and all three centroids lie at the centre. These figures are computed from
+   the res_high_po bodies that ``make layout`` draws. The array grew by
+   2.4 um along the bars.
+
+6.12 Pair inputs in the same order on both rows
+   With rows D a c d b D and D b d c a D each device had its fingers on
+   opposite corners, but the inputs stood A B B A in both rows (A for xm1a
+   and xm1b, B for xm2a and xm2b). The fingers beside the end dummies all
+   belonged to input A, so an edge effect on them, or a gradient of second
+   order along the rows, became input offset. The rows are now D a c b d D
+   over D d b c a D. Every device keeps its centroid at the centre, and the
+   inputs alternate A B A B over B A B A, so each has two fingers beside a
+   dummy and two inside.
+
+6.13 vin beside fb
+   vin ran beside fb in the channel and in both pair rows of ref_buf, and the
+   met3 straps of both rose side by side from the channel to the pair. fb
+   swings 0 to 1.23 V at every wake, and its 7.40 fF onto vin was the largest
+   capacitance there. A vss bus now lies between them in the channel and in
+   each pair row (``bus_row`` takes the pairs to keep apart), and each net
+   rises on one strap with a vss strap between them. The coupling is 0.78 fF
+   (reference buffer and ladder design notes, note 13).
+
 7 Planted faults
 ----------------
 
@@ -289,5 +377,11 @@ to that drain in the layout, so the two still match. The start-up row
 core_startup then fails at 2000 us. tests/faults/res_end_dummies_in_series.patch
 lets the loop that deals out the resistor pairs run one column too far, so
 the six end dummies join the R2 and R2' chains (73 and 71 units) and LVS
-fails on both merged resistors. Both are [[fault]] entries of the cells'
-configurations, with ``make layout`` as their build.
+fails on both merged resistors. tests/faults/res_end_dummies_both_views.patch
+makes the same slip in the schematic as well, where R2 and R2' gain four and
+two units, so LVS passes. The reference then rises to 1274.7 mV at tt
+(extracted), outside the window of the row core_vref, which catches the
+fault, and the temperature coefficient rises to 89.6 to 90.9 ppm/C, which the
+row core_tc_design would also fail (Bandgap design notes, section 9). All
+three are [[fault]] entries of the cells' configurations, with ``make layout``
+as their build.

@@ -18,8 +18,9 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
-from measure import average, column, crossings, logic_level, read_plan, read_wave, value_at
+from measure import column, crossings, logic_level, read_plan, read_wave, value_at
 from model import equations
+import post_whole
 
 RUNS = os.path.join(ROOT, "build/signoff")
 OUT = os.path.join(ROOT, "doc/plots")
@@ -76,22 +77,12 @@ def supply_current():
     time = values(wave, "time")
     current = values(wave, "isup")
     vdd = CORNERS["tt"]
+    figures = post_whole.evaluate(wave, plan, vdd)
     t_en = crossings(wave["time"], column(wave, "v(en)"), vdd / 2, rising=True, start=plan["sleep"][0][1])[0]
-    t_sleep = crossings(wave["time"], column(wave, "v(busy)"), vdd / 2, rising=False, start=t_en)[0]
-
-    sleep_from, sleep_to = plan["sleep"][0]
-    asleep = average(wave["time"], wave["isup"], sleep_from, sleep_to)
-    window = (time >= t_en) & (time <= t_sleep)
-    charge = np.trapezoid(current[window], time[window])
-    above = np.trapezoid(current[window] - asleep, time[window])
-    t_wake = crossings(wave["time"], column(wave, "v(busy)"), vdd / 2, rising=True, start=t_en)[0]
-    awake = average(wave["time"], wave["isup"], t_wake, t_sleep)
-    print(f"whole tt: asleep {asleep * 1e6:.3f} uA, awake (busy high) {awake * 1e6:.2f} uA, "
-          f"en to sleep {charge / (t_sleep - t_en) * 1e6:.2f} uA")
-    print(f"whole tt: en {t_en * 1e6:.3f} us, asleep again {t_sleep * 1e6:.3f} us, "
-          f"window {(t_sleep - t_en) * 1e6:.3f} us")
-    print(f"whole tt: charge {charge * 1e12:.2f} pC, energy {charge * vdd * 1e12:.2f} pJ, "
-          f"above the asleep draw {above * vdd * 1e12:.2f} pJ")
+    t_sleep = t_en + figures["t_asleep_us"] * 1e-6
+    print(f"whole tt: asleep {figures['i_sleep_ua']:.3f} uA, awake {figures['i_awake_ua']:.2f} uA, "
+          f"en to sleep {figures['i_avg_ua']:.2f} uA over {figures['t_asleep_us']:.3f} us, "
+          f"{figures['energy_pj']:.1f} pJ above the asleep draw")
 
     # Clock edges make spikes of either sign, so show the mean over each 100 ns
     cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))

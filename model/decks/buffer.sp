@@ -1,40 +1,36 @@
-model buffer: offset and output resistance alone, preamp poles, core and buffer noise
+model buffer: offset and output resistance on the real chain, preamp poles, vtop noise
 * ----------------------------------------------------------------------------
-* buffer.sp   reference buffer alone and the noise at vtop
+* buffer.sp   reference buffer on its own core, and the noise at vtop
 * ----------------------------------------------------------------------------
-* model/bench.py puts the header, the netlist, the core's vref_fit and
-* ibias_fit and the ladder current load_fit after the title line.
+* model/bench.py puts the header and the netlist after the title line.
 
 vsup    vdd     0      {vdd}
 
-* ---- Buffer alone, unloaded and at the ladder current -----------------------
-vin0    in0     0      {vref_fit}
-iib0    vdd     ib0    {ibias_fit}
-xbuf0   vdd     0      vdd    in0    out0   out0   ib0    vbn0   vbp0   ref_buf
-vin1    in1     0      {vref_fit}
-iib1    vdd     ib1    {ibias_fit}
-xbuf1   vdd     0      vdd    in1    out1   out1   ib1    vbn1   vbp1   ref_buf
-iload   out1    0      {load_fit}
+* ---- Buffer on its own core, unloaded ---------------------------------------
+xcore0  vdd     0      ref0   pg0    pg0    ib0    bg_core
+xstart0 vdd     0      ref0   pg0    bg_startup
+xbuf0   vdd     0      vdd    ref0   out0   out0   ib0    vbn0   vbp0   ref_buf
 
-* ---- Preamp poles ------------------------------------------------------------
-* One comparator of each type in reset on the unloaded buffer's bias lines. The
-* tap pin takes the signal, as noise on vtop reaches the comparators there.
-vcpi    cpi     0      {vref_fit*20/32}
-vcpt    cpt     0      dc {vref_fit*20/32} ac 1
-xcp     vdd     0      cpi    cpt    vbp0   0      qcp    comp_p
-vcni    cni     0      {vref_fit*28/32}
-vcnt    cnt     0      dc {vref_fit*28/32} ac 1
-xcn     vdd     0      cni    cnt    vbn0   0      qcn    comp_n
-
-* ---- Core, buffer and ladder for the noise at vtop ---------------------------
-* Their own supply is the input that .noise asks for. Its ac value reaches no
-* preamp in the ac analysis.
+* ---- Buffer on its own core, loaded by the ladder ----------------------------
+* This chain is also the one whose vtop noise is taken. Its own supply is the
+* input that .noise asks for, and the control section turns its ac value off
+* for the preamp analysis. vlad is an ammeter for the ladder current.
 vsupn   vddn    0      dc {vdd} ac 1
 xcore   vddn    0      nref   npg    npg    nib    bg_core
 xstart  vddn    0      nref   npg    bg_startup
 xbufn   vddn    0      vddn   nref   ntop   ntop   nib    nvbn   nvbp   ref_buf
-xladn   vddn    0      ntop   vddn
+vlad    ntop    nlt    0
+xladn   vddn    0      nlt    vddn
 +       n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 ladder
+
+* ---- Preamp poles ------------------------------------------------------------
+* Comparators 4 and 12 of the fine range in reset on the loaded chain, each with
+* its input on its own tap. The tap pin takes the signal through a 0 V source,
+* as noise on vtop reaches the comparators there.
+vcpt    cpt     n4     dc 0 ac 1
+xcp     vddn    0      n4     cpt    nvbp   0      qcp    comp_p
+vcnt    cnt     n12    dc 0 ac 1
+xcn     vddn    0      n12    cnt    nvbn   0      qcn    comp_n
 
 .control
 set num_threads=1
@@ -43,6 +39,8 @@ set wr_vecnames
 set numdgt=12
 
 * ---- Noise at vtop -----------------------------------------------------------
+alter vcpt acmag = 0
+alter vcnt acmag = 0
 noise v(ntop) vsupn dec 20 1 1g
 setplot noise1
 wrdata buffer_noise.txt onoise_spectrum
@@ -50,9 +48,12 @@ setplot const
 
 * ---- Operating point ---------------------------------------------------------
 op
-wrdata buffer_op.txt v(in0) v(out0) v(out1) v(ntop) v(nref)
+wrdata buffer_op.txt v(ref0) v(out0) v(nref) v(ntop) i(vlad) v(n4) v(n12)
 
 * ---- Preamp gain from the tap to the differential preamp output -------------
+alter vsupn acmag = 0
+alter vcpt acmag = 1
+alter vcnt acmag = 1
 ac dec 20 1k 1g
 let gain_p = mag(v(xcp.pre_vin) - v(xcp.pre_ref))
 let gain_n = mag(v(xcn.pre_vin) - v(xcn.pre_ref))

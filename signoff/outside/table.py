@@ -13,7 +13,7 @@ SHOWN = {
     "vref":    ["vref_mv", "line_mv_per_v", "inject_na"],
     "tc":      ["tc_ppm", "vtop_tc_ppm", "vtop_line_mv_per_v"],
     "loop":    ["phase_margin_deg"],
-    "buffer":  ["phase_margin_deg", "settle_us", "vtop_offset_mv"],
+    "buffer":  ["phase_margin_deg", "settle_us", "strobe_margin_us", "vtop_offset_mv"],
     "startup": ["settle_us"],
     "latch":   ["latch_errors", "t_decide_p_ns", "t_decide_n_ns"],
     "offset":  ["offset_p_sigma_mv", "offset_n_sigma_mv"],
@@ -60,7 +60,9 @@ def table(rows, bench):
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/crossings"
-    for bench in SHOWN:
+    for bench in sys.argv[2:] or SHOWN:
+        if bench not in SHOWN:
+            raise SystemExit(f"{bench}: no figures are chosen for this bench")
         path = os.path.join(folder, f"{bench}.log")
         if not os.path.exists(path):
             print(f"{bench}: no log at {path}")
