@@ -37,7 +37,7 @@ The converter is built from the blocks shown below.
     clk rst_n en range cont --> ctrl (sky130_fd_sc_hd, clock-gated) --> code[3:0] range_q valid busy
 
 The bandgap forces Vref = Vbe1 + (R2/R3) Vt ln 8 with a five-transistor OTA, and a DC start-up circuit pulls its
-PMOS gates low while vref is low. The buffer is a single NMOS-input stage whose feedback input is a Kelvin sense of
+PMOS gates low while vref is low and lifts them back to one HVT threshold under vref while vref sits at the supply. The buffer is a single NMOS-input stage whose feedback input is a Kelvin sense of
 the ladder top. Comparators 1 to 8 (PMOS input) and 9 to 15 (NMOS input) each have a resistively loaded
 preamplifier, a StrongARM latch and an SR latch. The control counts the ones of the fifteen decisions.
 
@@ -129,18 +129,19 @@ comparators settle.
 ---------------------------
 
 The supply currents from the whole bench of the CI run (core extracted) are given in the following table. The
-average is taken from the rising edge of ``en`` to the fall of busy.
+average is taken from the rising edge of ``en`` until the supply current, averaged over one clock period, is within
+10 % of its asleep level again (8.76 us later at tt). The current while awake is averaged while wake is high, and
+the energy of one conversion is the supply charge over the same window as the average, times vdd, less the asleep
+current over that time.
 
 ================================= ========= ========= ========= ==============
 Current                           tt        ss_cold   ff_hot    Limit
 ================================= ========= ========= ========= ==============
-Asleep, bandgap running (uA)      0.308     0.260     0.404     1.5 (0.8)
-Averaged, en to sleep (uA)        6.81      5.39      8.80      10
+Asleep, bandgap running (uA)      0.308     0.260     0.407     1.5 (0.8)
+Averaged, en to sleep (uA)        7.36      5.67      9.88      10 (tt)
+Awake, wake high (uA)             12.31     9.75      16.32
+One conversion, above asleep (pJ) 111.1     79.5      161.3
 ================================= ========= ========= ========= ==============
-
-In the whole bench at tt run for this datasheet (``make datasheet-runs``, core extracted, figures printed by
-``make curves``), the current while busy is high averaged 10.65 uA. One conversion from sleep draws 97.9 pJ from the supply, of which
-93.4 pJ is above the asleep draw.
 
 .. image:: plots/supply_current.png
 
@@ -157,17 +158,21 @@ given in the following table (CI run, core extracted, unless the line says other
 Figure                                                      tt        ss_cold   ff_hot    Limit
 =========================================================== ========= ========= ========= =========
 vref (tc bench, corner supply), mV                          1240.2    1241.6    1237.3
-vtop (codes bench), mV                                      1228.5
-vref TC, box over 0 to 70 C, worst supply (tc), ppm/C       9.23      9.57      9.04      120
-vtop TC, box over 0 to 70 C, worst supply (tc), ppm/C       18.0      18.8      17.1      20 (aim)
-vref line, 1.62 to 1.98 V (vref), mV/V                      0.75                          1 (aim)
-vtop line, 1.62 to 1.98 V (tc), mV/V                        2.27      2.36      2.36      2 (aim)
-vref sigma, 30 mismatch samples (vref), mV                  4.17                          10
+vtop (codes bench), mV                                      1227.5
+vref TC, box over 0 to 70 C, worst supply (tc), ppm/C       9.22      9.57      9.01      120
+vtop TC, box over 0 to 70 C, worst supply (tc), ppm/C       17.6      18.5      17.0      20 (aim)
+vref line, 1.62 to 1.98 V (vref), mV/V                      0.77                          1 (aim)
+vtop line, 1.62 to 1.98 V (tc), mV/V                        3.25      3.54      3.18      2 (aim)
+vref sigma, 30 mismatch samples (vref), mV                  3.50                          10
 vtop spread, 5 mismatch samples (codes), mV                 1222.7 to 1235.8
 =========================================================== ========= ========= ========= =========
 
 The ladder top's line regulation misses its aim of 2 mV/V, as the reference buffer and ladder design notes
-(section 10) record.
+(sections 10 and 12) record. It rose from about 2.3 mV/V when the start mirror of the buffer became LVT. The
+reference sigma is an estimate from 30 samples. It read 4.17 mV in the CI run before the start-up repair and
+3.50 mV in this one, with the start-up's new device in the netlist. During a conversion vref moves by at most
+2.82, 2.18 and 3.59 mV at tt, ss_cold and ff_hot (whole bench), above the 1 mV aimed at, because its capacitor
+was cut to 2.05 pF for the start-up. At ss_cold it is back within 1 mV before vtop settles (buffer bench).
 
 .. image:: plots/reference_drift.png
 
@@ -183,15 +188,19 @@ loops close (loop and buffer benches of the CI run, core extracted).
 ========================================== ========= ========= ========= =============
 Figure                                     tt        ss_cold   ff_hot    Limit
 ========================================== ========= ========= ========= =============
-Start-up after a 1 us ramp, us             719       856       605       1000
-Start-up after a 1 ms ramp, us             476       680       315       1000
-Core loop phase margin, deg                67.1      68.1      66.3      at least 45
-Buffer phase margin, deg                   86.97     86.57     88.12     at least 45
-Buffer settling from wake, us              3.20      3.81      2.72
+Start-up after a 1 us ramp, us             288       360       316       1000
+Start-up after a 1 ms ramp, us             77        199       63        1000
+Core loop phase margin, deg                64.3      65.5      63.1      at least 45
+Buffer phase margin, deg                   87.10     86.45     87.71     at least 45
+Buffer settling from wake, us              3.14      3.83      2.61
+Buffer settled before the strobe, us       0.86      0.17      1.39      1 (project)
 ========================================== ========= ========= ========= =============
 
-At the crossing corners the slowest start-up was 973 us (ff, 1.98 V, 70 C with high R and C), recorded in the
-crossing corners record.
+At the 40 corners of the grid inside the ranges the slowest start-up is 360 us (ss, 1.62 V, 0 C with high R and
+C), against 1022 us before the start-up repair, and the core loop keeps at least 61.7 degrees (crossing corners
+record, section 5). The buffer settles with less than the 1 us of margin asked for before the strobe at tt, at
+ss_cold and at 21 of the grid corners (at worst 0.32 us after the strobe), because the ladder and the comparator
+inputs take most of the 4 us. That row is on the pending list.
 
 .. image:: plots/startup.png
 
@@ -201,24 +210,24 @@ crossing corners record.
 -----------------------------
 
 The model bench fits the model to block runs made at the same corner and draws 20,000 converters with a fixed
-seed (converter model notes). The fitted parameters and the model's figures of ``signoff sim
-signoff/backuprailgauge.toml model --corner tt,ss_cold,ff_hot`` (core extracted, ladder and comparators schematic)
-are given in the following table.
+seed (converter model notes). Its block runs drive every block from the real chain of core, buffer and ladder.
+The fitted parameters and the model's figures of the model bench in the CI run at 247e874 (core and buffer
+extracted, ladder and comparators schematic) are given in the following table.
 
 ===================================== =========== =========== =========== =============
 Figure                                tt          ss_cold     ff_hot      Limit
 ===================================== =========== =========== =========== =============
-Fine-range DNL yield, 20,000 draws    1           1           0.99995     at least 0.95
-Model vtop against transistors, mV    0.0050      0.0019      0.0010      at most 2
-Model vtop, mV                        1227.70     1228.43     1225.24
-Buffer offset, mV                     -0.094      -0.452      0.185
-Buffer output resistance, kOhm        20.07       22.85       17.62
+Fine-range DNL yield, 20,000 draws    1           1           1           at least 0.95
+Model vtop against transistors, mV    0.0036      0.0001      0.0001      at most 2
+Model vtop, mV                        1228.72     1229.17     1226.61
+Buffer offset, mV                     -0.103      -0.456      0.165
+Buffer output resistance, kOhm        18.37       21.46       15.58
 Ladder resistance, kOhm               1991.2      2202.7      1766.2
 Segment sigma, %                      0.215       0.215       0.215
-comp_p offset mean and sigma, mV      0.88, 2.73  0.81, 2.87  1.44, 2.95
-comp_n offset mean and sigma, mV      -0.94, 2.34 -0.75, 2.27 -1.00, 2.56
+comp_p offset mean and sigma, mV      1.19, 2.12  1.44, 2.52  0.94, 1.90
+comp_n offset mean and sigma, mV      -0.06, 2.73 -0.06, 2.73 -0.06, 2.73
 Kickback shift, comp_p and comp_n, mV -1, 1       -1, 1       -1, 1
-vtop noise estimate, uV rms           505         479         535
+vtop noise estimate, uV rms           564         533         601
 ===================================== =========== =========== =========== =============
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the output noise of the core and the
@@ -250,19 +259,19 @@ Hold slack, fast corner, ns                 0.102      at least 0
 The areas are given in the following table. bg_core, bg_startup and ref_buf are drawn, and their areas are the
 ones that signoff reports. The control's is the die of its routed block in the flow bench. The ladder and the
 comparators are not drawn, so their areas are estimates: the sum of their device areas in the schematic, times the
-drawn-to-device ratio of bg_core (2.8, resistor arrays) at the low end and of ref_buf (8.7, small devices) at the
-high end. ``make curves`` prints both (doc/plots/curves.py). The total is 180 000 to 390 000 um2.
+drawn-to-device ratio of bg_core (3.0, resistor arrays) at the low end and of ref_buf (8.9, small devices) at the
+high end. ``make curves`` prints both (doc/plots/curves.py). The total is 173 000 to 355 000 um2.
 
 ================= ================= ====================================
 Cell              Area, um2         Source
 ================= ================= ====================================
-bg_core           72 784            drawn (CELL.area_um2)
-bg_startup        147               drawn (CELL.area_um2)
-ref_buf           6 881             drawn (CELL.area_um2)
+bg_core           68 959            drawn (CELL.area_um2)
+bg_startup        175               drawn (CELL.area_um2)
+ref_buf           7 029             drawn (CELL.area_um2)
 ctrl              4 733             die of the stock flow's routed block
-ladder            8 100 to 25 200   estimate
-comp_p, 8 of them 37 600 to 117 400 estimate
-comp_n, 7 of them 40 400 to 126 000 estimate
+ladder            8 700 to 25 700   estimate
+comp_p, 8 of them 40 400 to 120 000 estimate
+comp_n, 7 of them 43 400 to 128 700 estimate
 ================= ================= ====================================
 
 .. image:: plots/bg_core.png

@@ -294,7 +294,7 @@ left open for the rework of the control and the model.
      - Degrades (vref kick)
      - A vss bus between vin and fb in the channel and both pair rows, and a vss strap between their met3
        risers. vin to fb is 0.78 fF extracted. vref's kick at wake is now set by the 2.05 pF left on vref for
-       R24 (2.7 mV at tt), which misses the 1 mV aim and recovers within 1 mV before vtop settles.
+       R24 (2.82 mV at tt), which misses the 1 mV aim and at ss_cold recovers within 1 mV before vtop settles.
      - whole's vref_excursion_mv at every corner, extracted; extracted capacitance in the buffer notes,
        section 13.
    * - R34
@@ -323,5 +323,7 @@ left open for the rework of the control and the model.
      - ref_buf's start-mirror cascode xmac was in triode at ss, 1.62 V, 0 C (Vds 0.049 V, Vdsat 0.049 V).
      - Minor
      - The start mirror's diode and its copies are LVT. xmac now has 0.314 V of Vds. The copies follow the
-       supply more, so vtop's line regulation rose by about 1 mV/V (stretch row vtop_line, already unmet).
+       supply more and carry more current, so vtop's line regulation rose by about 1 mV/V (stretch row
+       vtop_line, already unmet) and the current while awake to 12.31 uA at tt. A cascode bias at lower density
+       with a standard-Vt mirror gave xmac 0.108 V but settled 0.5 us later, so it was not kept.
      - .op at ss_cold in the Reference buffer and ladder design notes, section 12.

@@ -213,6 +213,13 @@ from 65.8 to 61.7 degrees at its worst grid corner (ss, 1.98 V, 0 C, R and C
 low, ``signoff sim signoff/outside/grid.toml loop``, extracted), and the 68 to
 70 degrees of note 7 are now 63.1 to 65.5 at the locked corners.
 
+The smaller xcv holds vref less firmly when the buffer wakes. The largest vref excursion during a conversion
+grew from 0.88, 0.69 and 1.17 mV to 2.82, 2.18 and 3.59 mV at tt, ss_cold and ff_hot (whole bench of the CI runs
+before and after, core extracted), even with the vss shield that ref_buf now has between vin and fb. It misses
+the 1 mV aimed at, but at ss_cold it is back within 1 mV before vtop settles (Reference buffer and ladder design
+notes, section 11), and the whole and codes benches decode every code. A larger xcv was not taken, because 3.2 pF
+already slows the start-up by 60 us and 4 pF by 140 us.
+
 The aim of 300 us is not reached. Four further attempts at the slowest
 corners, schematic, gave no gain: a wider clamp (W=2 L=1, 358 to 389 us), a
 three times weaker injector (L=12, 370 to 388 us), xcc cut to 8.2 pF (395 to

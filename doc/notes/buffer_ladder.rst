@@ -355,6 +355,25 @@ current design, 2026-12-23). The growth is in the buffer's tail, whose copies
 now see their Vsd change with vdd at a lower output resistance. The stretch row
 vtop_line was already unmet and stays listed with the new figures.
 
+The LVT copies work at a larger Vsd than their diode and carry more current with
+it (the tail rose 7 % at ss_cold, note 11), and the comparators' tails are fed
+from the same lines. In the whole bench at tt the converter draws 12.31 uA while
+awake and 111.1 pJ above its asleep draw for one conversion (CI run at 247e874,
+core and ref_buf extracted). The datasheet's run at 49f615b gave 10.65 uA while
+busy was high and 93.4 pJ above the asleep draw up to busy's fall, windows a
+little shorter than today's. The buffer alone draws 6.52 uA awake at tt against
+5.99 uA with the standard-Vt mirror (buffer bench, note 11), and the rest of the
+rise was not separated by a run. The average current at tt is 7.36 uA against
+its 10 uA limit, within which the wake may be sped up.
+
+Another way to give xmac headroom was tried. With the standard-Vt mirror kept and
+the cascode bias xmdc widened to an eighth of xmac's current density (W=4 L=2),
+ns sits 0.06 V lower and xmac has 0.108 V of Vds over 0.048 V of Vdsat at ss_cold
+(.op of the buffer bench, schematic ref_buf). The currents and the line stay as
+before, but the settling at ss_cold grew to 4.34 us extracted (margin -0.34 us,
+2026-12-24T00:37Z), 0.5 us later than with the LVT mirror, so the LVT mirror was
+kept.
+
 13 fb coupling onto vin
 =======================
 

@@ -31,33 +31,51 @@ the specification sets at typical alone show only tt. tc gives the worst of its 
 | Row (bench)                                   | Limit         | tt         | ss_cold    | ff_hot     |
 |-----------------------------------------------|---------------|------------|------------|------------|
 | Asleep current (whole), uA                    | 1.5 (0.8)     | 0.308      |            |            |
-| Average current, en to sleep (whole), uA      | 10            | 6.81       |            |            |
+| Average current, en to sleep (whole), uA      | 10            | 7.36       |            |            |
 | Enable to valid code (whole), us              | 10            | 7.98       | 7.98       | 7.98       |
 | Wrong codes, two conversions (whole)          | 0             | 0          | 0          | 0          |
 | Wrong codes, 32 centres and 4 outside (codes) | 0             | 0          | 0          | 0          |
 | Same, two mismatch samples (codes)            | 0, own row    | 0, 0       |            |            |
-| Reference sigma, 30 samples (vref), mV        | 10            | 4.17       |            |            |
-| Reference TC (tc), ppm/C                      | 120           | 9.23       | 9.57       | 9.04       |
-| Line regulation (vref), mV/V                  | 1, stretch    | 0.75       |            |            |
-| Start-up, 1 us and 1 ms ramps (startup), us   | 1000          | 719, 476   | 856, 680   | 605, 315   |
-| Core loop phase margin (loop), deg            | at least 45   | 67.1       | 68.1       | 66.3       |
-| Buffer phase margin (buffer), deg             | at least 45   | 86.97      | 86.57      | 88.12      |
-| comp_p offset sigma, two samples (offset), mV | 4, own row    | 3.12, 2.22 | 2.85, 1.98 | 3.18, 2.42 |
-| comp_n offset sigma, two samples (offset), mV | 4, own row    | 2.24, 2.05 | 2.06, 2.16 | 2.16, 2.26 |
-| Ladder top TC (tc), ppm/C                     | 20, stretch   | 18.0       | 18.8       | 17.1       |
-| Ladder top line (tc), mV/V                    | 2, stretch    | 2.27       | 2.36       | 2.36       |
-| Fine-range DNL yield (model)                  | at least 0.95 | 1          | 1          | 0.99995    |
-| Model ladder top against transistors, mV      | 2             | 0.0050     | 0.0019     | 0.0010     |
+| Reference sigma, 30 samples (vref), mV        | 10            | 3.50       |            |            |
+| Reference TC (tc), ppm/C                      | 120           | 9.22       | 9.57       | 9.01       |
+| Line regulation (vref), mV/V                  | 1, stretch    | 0.77       |            |            |
+| Start-up, 1 us and 1 ms ramps (startup), us   | 1000          | 288, 77    | 360, 199   | 316, 63    |
+| Core loop phase margin (loop), deg            | at least 45   | 64.3       | 65.5       | 63.1       |
+| Buffer phase margin (buffer), deg             | at least 45   | 87.10      | 86.45      | 87.71      |
+| Buffer settled before the strobe (buffer), us | 1, own row    | 0.86       | 0.17       | 1.39       |
+| comp_p offset sigma, two samples (offset), mV | 4, own row    | 2.58, 1.90 | 3.05, 2.33 | 2.05, 1.46 |
+| comp_n offset sigma, two samples (offset), mV | 4, own row    | 2.56, 1.73 | 2.58, 1.73 | 2.56, 1.73 |
+| Ladder top TC (tc), ppm/C                     | 20, stretch   | 17.6       | 18.5       | 17.0       |
+| Ladder top line (tc), mV/V                    | 2, stretch    | 3.25       | 3.54       | 3.18       |
+| Fine-range DNL yield (model)                  | at least 0.95 | 1          | 1          | 1          |
+| Model ladder top against transistors, mV      | 2             | 0.0036     | 0.0001     | 0.0001     |
 | Route violations, control (flow)              | 0             | 0          |            |            |
 | Setup slack, slow and fast (flow), ns         | at least 0    | 793.7, 798.0 |          |            |
 | Hold slack, slow and fast (flow), ns          | at least 0    | 0.530, 0.102 |          |            |
 
-The whole bench also gives an asleep current of 0.260 uA at ss_cold and 0.404 uA at ff_hot, an average current
-of 5.39 and 8.80 uA there, and a largest vref excursion during a conversion of 0.88, 0.69 and 1.17 mV. In the
-same run the buffer settled within 3.20, 3.81 and 2.72 us of wake. The 8 crossing corners gave no wrong code either
-(doc/crossings.rst). The kick bench shifted a comparator's threshold in the bank by 1 mV at most at tt, ss_cold
-and ff_hot. The ladder top's line is above its 2 mV/V aim, a stretch row of the project's own, and is listed in
-`signoff/pending`.
+The whole bench also gives an asleep current of 0.260 uA at ss_cold and 0.407 uA at ff_hot and an average
+current of 5.67 and 9.88 uA there. The average runs from the rising edge of `en` until one clock period of supply
+current comes within 10 % of the asleep level again (8.76 us later at tt). While wake is high the converter draws
+12.31, 9.75 and 16.32 uA at tt, ss_cold and ff_hot, and one conversion costs 111.1, 79.5 and 161.3 pJ above the
+asleep draw. The largest vref excursion during a conversion is 2.82, 2.18 and 3.59 mV, above the 1 mV aimed at,
+because vref's capacitor was cut to 2.05 pF for the start-up (bandgap design notes, section 10). The buffer settles
+within 3.14, 3.83 and 2.61 us of wake, which leaves less than the 1 us asked for before the strobe at tt and
+ss_cold. That project row is listed in `signoff/pending`, because the ladder and the comparator inputs alone take
+2.79 us at ss_cold (reference buffer and ladder design notes, section 11). The ladder top's line regulation is
+above its 2 mV/V aim, a stretch row of the project's own, also listed there.
+
+The start-up, the core loop and the buffer were also run at a grid of 40 corners inside the ranges (`make grid`,
+crossing corners record, section 5). The start-up settles within 360 us at every one of them, and the core loop keeps
+at least 61.7 degrees. The buffer leaves less than 1 us before the strobe at 21 of them, at worst -0.32 us at ff,
+1.62 V, 70 C with R and C high.
+
+In the clean-clone run of `.ci/run` at 247e874 (24.7 minutes of wall time and 123.5 CPU-minutes, user plus system time of its process tree, on 8 cores)
+the converter's configuration ends SIGNOFF OPEN, because its one failing row, buffer_strobe_margin, is on the
+pending list. bg_core, bg_startup and ref_buf end SIGNOFF PASS, and every planted fault was caught: the converter's
+three, bg_core's two (one by LVS and one by the core_vref row) and bg_startup's.
+
+The paragraphs and the table below were made on the design at 49f615b, before the start-up repair and the
+buffer's bench on the real core.
 
 All four configurations ended SIGNOFF PASS in that run, and the converter's three planted faults were caught
 (startup_sense_open, encoder_priority and fine_selector_next_tap, which the model's yield sees at 0 at every
@@ -139,14 +157,17 @@ The sign-off configurations are given in the following table.
 | Configuration                  | Kind   | Judges                                                                      |
 |--------------------------------|--------|-----------------------------------------------------------------------------|
 | signoff/backuprailgauge.toml   | models | every row of the converter, with the three drawn cells extracted            |
-| signoff/bg_core.toml           | analog | bg_core's DRC, LVS and temperature coefficient, and the planted layout fault |
-| signoff/bg_startup.toml        | analog | bg_startup's DRC, LVS and start-up                                          |
+| signoff/bg_core.toml           | analog | bg_core's DRC, LVS, TC and reference value, and two planted layout faults   |
+| signoff/bg_startup.toml        | analog | bg_startup's and bg_core's DRC and LVS, and start-up with both extracted    |
 | signoff/ref_buf.toml           | analog | ref_buf's DRC, LVS and phase margin                                         |
 
 In a one-cell configuration only the cell it names is extracted. The other drawn cells then run as bare
 schematics, without wiring capacitance, because drawing them removed their wire-load estimates.
-`signoff/outside/` holds two configurations that CI does not read: the crossing corners (doc/crossings.rst) and
-the drift terms of the ladder top on the schematic.
+signoff/bg_startup.toml lists bg_core as well, so that its start-up row runs with both cells extracted, and adds
+the corner fs, 1.62 V, 70 C with R and C high, where the start-up was slowest before its repair.
+`signoff/outside/` holds three configurations that CI does not read: the crossing corners and the grid of 40
+corners inside the ranges (`make crossings` and `make grid`, recorded in doc/crossings.rst), and the drift terms of
+the ladder top on the schematic.
 
 ## 4 Tools
 
@@ -171,6 +192,7 @@ bench `flow` does in CI.
 
 `make plots` writes the layout views in doc/plots. `make -j5 datasheet-runs` makes the runs that the datasheet's
 curves come from, and `make curves` then writes those curves into doc/plots and prints the figures that the
-datasheet quotes from the same runs. `make crossings` runs the crossing corners, `make codes5` the
+datasheet quotes from the same runs. `make crossings` runs the crossing corners, `make grid` the start-up, loop,
+buffer and tc benches at the 40 grid corners, `make codes5` the
 code centres with five mismatch samples, and `make terms` the drift terms of the ladder top. None of them is run
 by CI.
