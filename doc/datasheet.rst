@@ -197,8 +197,8 @@ Buffer settled before the strobe, us       0.86      0.17      1.39      1 (proj
 ========================================== ========= ========= ========= =============
 
 At the 40 corners of the grid inside the ranges the slowest start-up is 360 us (ss, 1.62 V, 0 C with high R and
-C), against 1022 us before the start-up repair, and the core loop keeps at least 61.7 degrees (crossing corners
-record, section 5). The buffer settles with less than the 1 us of margin asked for before the strobe at tt, at
+C), against 1022 us before the start-up repair, and the core loop keeps at least 61.7 degrees (``make grid``, core
+extracted, crossing corners record, section 5). The buffer settles with less than the 1 us of margin asked for before the strobe at tt, at
 ss_cold and at 21 of the grid corners (at worst 0.32 us after the strobe), because the ladder and the comparator
 inputs take most of the 4 us. That row is on the pending list.
 

@@ -64,12 +64,14 @@ ss_cold. That project row is listed in `signoff/pending`, because the ladder and
 2.79 us at ss_cold (reference buffer and ladder design notes, section 11). The ladder top's line regulation is
 above its 2 mV/V aim, a stretch row of the project's own, also listed there.
 
-The start-up, the core loop and the buffer were also run at a grid of 40 corners inside the ranges (`make grid`,
+The start-up, the core loop and the buffer were also run, core extracted, at a grid of 40 corners inside the
+ranges (`make grid`,
 crossing corners record, section 5). The start-up settles within 360 us at every one of them, and the core loop keeps
 at least 61.7 degrees. The buffer leaves less than 1 us before the strobe at 21 of them, at worst -0.32 us at ff,
 1.62 V, 70 C with R and C high.
 
-In the clean-clone run of `.ci/run` at 247e874 (24.7 minutes of wall time and 123.5 CPU-minutes, user plus system time of its process tree, on 8 cores)
+In the clean-clone run of `.ci/run` at 3f58de9 (25.0 minutes of wall time and 125.6 CPU-minutes, user plus system
+time of its process tree, on 8 cores; 24.7 and 123.5 at 247e874, the same design before these figures were written)
 the converter's configuration ends SIGNOFF OPEN, because its one failing row, buffer_strobe_margin, is on the
 pending list. bg_core, bg_startup and ref_buf end SIGNOFF PASS, and every planted fault was caught: the converter's
 three, bg_core's two (one by LVS and one by the core_vref row) and bg_startup's.
