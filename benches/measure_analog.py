@@ -140,3 +140,34 @@ def settling_time(time, values, start, band, final=None):
         return points[-1][0] - start
     (t0, d0), (t1, d1) = points[last], points[last + 1]
     return t0 + (d0 - band) / (d0 - d1) * (t1 - t0) - start
+
+
+def band_entry(time, values, start, final, band):
+    """Time from start until values last enter final +- band, judged to the end of the wave.
+
+    The entry is interpolated at the band edge, and a signal inside the band
+    from start on gives zero. A signal outside the band at the end has not
+    settled, which is an error rather than a late time.
+    """
+    if band <= 0:
+        raise MeasureError(f"settling band {band} is not positive")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"settling start {start:.4g} s lies outside the waveform")
+    points = [(start, abs(value_at(time, values, start) - final))]
+    points += [(when, abs(value - final)) for when, value in zip(time, values) if when > start]
+    if points[-1][1] > band:
+        raise MeasureError(f"still {points[-1][1] * 1e3:.3g} mV from {final:.6g} V at {time[-1]:.4g} s, "
+                           f"outside its {band * 1e3:.3g} mV band")
+    outside = [index for index, (_, offset) in enumerate(points) if offset > band]
+    if not outside:
+        return 0.0
+    (t0, d0), (t1, d1) = points[outside[-1]], points[outside[-1] + 1]
+    return t0 + (d0 - band) / (d0 - d1) * (t1 - t0) - start
+
+
+def slowest(times):
+    """(name, time) of the largest of {name: time}; the first such name on a tie."""
+    if not times:
+        raise MeasureError("there is no settling time to compare")
+    name = max(times, key=lambda key: times[key])
+    return name, times[name]

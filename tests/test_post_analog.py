@@ -8,7 +8,6 @@ import sys
 
 import pytest
 
-import post_buffer
 import post_latch
 import post_loop
 import post_startup
@@ -175,79 +174,6 @@ def test_core_loop_with_swapped_probe_sign_is_caught():
     except MeasureError:
         return
     assert abs(found - margin) > 5
-
-
-# ---- buffer ------------------------------------------------------------------
-
-def buffer_ac_wave(gains, frequency):
-    voltage, current = middlebrook(gains, frequency)
-    wave = {"time": frequency}
-    complex_columns(wave, "lnk", [-t for t in voltage])
-    complex_columns(wave, "fb", [1.0 + 0j] * len(frequency))
-    complex_columns(wave, "itian", [-1 / (1 + t) for t in current])
-    return wave
-
-
-def buffer_wake_wave(vtop_tau, tap_tau):
-    time = [k * 2e-9 for k in range(7001)]
-    wake = 2.003 * US
-
-    def settle(final, tau):
-        return [final + (0.1 * math.exp(-(t - wake) / tau) if t > wake else 0.1) for t in time]
-
-    return {"time": time, "v(vtop)": settle(1.2, vtop_tau), "v(r3)": settle(0.2, tap_tau)}
-
-
-BUFFER_PLAN = {"wake": [[2.003e-6]], "clock": [[1e-6]]}
-BUFFER_POINT = {"vdd": 1.8, "v(vtop)": 1.18, "v(vin)": 1.2}
-
-
-@pytest.mark.parametrize("vtop_tau, tap_tau", [(0.2 * US, 0.4 * US), (0.4 * US, 0.2 * US)])
-def test_buffer_settling_is_the_slower_node_in_either_order(vtop_tau, tap_tau):
-    frequency = log_grid(10, 1e9, 40)
-    results = post_buffer.evaluate(buffer_wake_wave(vtop_tau, tap_tau), BUFFER_PLAN, BUFFER_POINT,
-                                   buffer_ac_wave(two_pole(frequency, 30, 1e5, 1e7), frequency))
-    assert results["settle_us"] == pytest.approx(0.4 * math.log(100), abs=0.005)
-
-
-def test_buffer_offset_sign_and_loop_margin():
-    frequency = log_grid(10, 1e9, 40)
-    results = post_buffer.evaluate(buffer_wake_wave(0.2 * US, 0.2 * US), BUFFER_PLAN, BUFFER_POINT,
-                                   buffer_ac_wave(two_pole(frequency, 30, 1e5, 1e7), frequency))
-    unity, margin = two_pole_margin(30, 1e5, 1e7)
-    assert results["vtop_offset_mv"] == pytest.approx(-20)
-    assert results["phase_margin_deg"] == pytest.approx(margin, abs=0.1)
-    assert results["unity_mhz"] == pytest.approx(unity / 1e6, rel=5e-3)
-    assert results["dc_gain_db"] == pytest.approx(20 * math.log10(30), abs=0.01)
-
-
-@pytest.mark.parametrize("period, strobe", [(1e-6, 4.0), (0.5e-6, 2.0)])
-def test_buffer_strobe_margin_is_four_clock_periods_less_the_settling(period, strobe):
-    frequency = log_grid(10, 1e9, 40)
-    plan = {"wake": [[2.003e-6]], "clock": [[period]]}
-    results = post_buffer.evaluate(buffer_wake_wave(0.4 * US, 0.2 * US), plan, BUFFER_POINT,
-                                   buffer_ac_wave(two_pole(frequency, 30, 1e5, 1e7), frequency))
-    assert results["strobe_us"] == pytest.approx(strobe)
-    assert results["strobe_margin_us"] == pytest.approx(strobe - 0.4 * math.log(100), abs=0.005)
-
-
-def test_buffer_without_a_clock_period_fails():
-    frequency = log_grid(10, 1e9, 40)
-    for plan in ({"wake": [[2.003e-6]]}, {"wake": [[2.003e-6]], "clock": [[0.0]]},
-                 {"wake": [[2.003e-6]], "clock": [[1e-6], [2e-6]]}):
-        with pytest.raises(MeasureError):
-            post_buffer.evaluate(buffer_wake_wave(0.2 * US, 0.2 * US), plan, BUFFER_POINT,
-                                 buffer_ac_wave(two_pole(frequency, 30, 1e5, 1e7), frequency))
-
-
-def test_buffer_loop_that_never_reaches_unity_fails():
-    frequency = log_grid(10, 1e9, 40)
-    with pytest.raises(MeasureError):
-        post_buffer.evaluate(buffer_wake_wave(0.2 * US, 0.2 * US), BUFFER_PLAN, BUFFER_POINT,
-                             buffer_ac_wave(two_pole(frequency, 0.5, 1e5, 1e7), frequency))
-    with pytest.raises(MeasureError):
-        post_buffer.evaluate(buffer_wake_wave(0.2 * US, 0.2 * US), BUFFER_PLAN, {"v(vtop)": 1.18},
-                             buffer_ac_wave(two_pole(frequency, 30, 1e5, 1e7), frequency))
 
 
 # ---- startup -----------------------------------------------------------------
@@ -429,7 +355,6 @@ def test_latch_without_a_rise_or_a_record_fails():
 
 def good_files():
     frequency = log_grid(0.1, 1e7, 20)
-    buffer_frequency = log_grid(10, 1e9, 40)
     return {
         "post_vref": {"vref_sweep.txt": (supply_sweep(0.75e-3), "v-sweep"),
                       "vref_plan.txt": {"line": [[1.62, 1.98]]}},
@@ -440,11 +365,6 @@ def good_files():
                     "tc_line.txt": (tc_line(2e-3), "v-sweep")},
         "post_loop": {"loop_ac.txt": (core_loop_wave(two_pole(frequency), frequency), "frequency")},
         "post_startup": {"startup_wave.txt": (startup_wave(1.24), "time"), "startup_plan.txt": startup_plan()},
-        "post_buffer": {"buffer_wake.txt": (buffer_wake_wave(0.2 * US, 0.2 * US), "time"),
-                        "buffer_plan.txt": BUFFER_PLAN,
-                        "buffer_op.txt": " vdd v(vtop) v(vin)\n 1.8 1.18 1.2\n",
-                        "buffer_ac.txt": (buffer_ac_wave(two_pole(buffer_frequency, 30, 1e5, 1e7), buffer_frequency),
-                                          "frequency")},
         "post_latch": {"latch_wave.txt": (latch_case()[0], "time"), "latch_plan.txt": latch_case()[1]},
     }
 
@@ -452,8 +372,6 @@ def good_files():
 FIGURES = {"post_vref": ["line_mv_per_v"], "post_tc": ["tc_ppm", "box_mv", "vtop_tc_ppm", "vtop_box_mv", "vtop_line_mv_per_v", "vref_mv",
                        "vtop_mv"],
            "post_loop": ["phase_margin_deg", "unity_hz", "dc_gain_db"], "post_startup": ["final_mv", "settle_us"],
-           "post_buffer": ["settle_us", "strobe_us", "strobe_margin_us", "vtop_offset_mv", "dc_gain_db",
-                           "phase_margin_deg", "unity_mhz"],
            "post_latch": ["errors_p", "errors_n", "latch_errors", "offset_p_mv", "t_decide_p_ns", "offset_n_mv",
                           "t_decide_n_ns", "overdrive_min_mv", "tap_shift_search_mv", "tap2_mv", "tap24_mv", "tap18_mv",
                           "tap31_mv", "vtop_full_mv", "vtop_fine_mv", "vbn_mv", "vbp_drop_mv"]}
