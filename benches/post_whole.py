@@ -45,6 +45,7 @@ def evaluate(wave, plan, vdd):
     busy = column(wave, "v(busy)")
     vref = column(wave, "v(xdut.vref)")
     wake = column(wave, "v(xdut.wake)")
+    strobe = column(wave, "v(xdut.strobe)")
 
     for key in ("sleep", "conversion"):
         if key not in plan:
@@ -61,6 +62,7 @@ def evaluate(wave, plan, vdd):
     errors = 0
     wake_times = []
     excursions = []
+    strobe_errors = []
     for index, ((range_planned, code_planned), t_en) in enumerate(zip(conversions, starts)):
         window_end = starts[index + 1] if index + 1 < len(starts) else end
         rises = crossings(time, valid, half, rising=True, start=t_en, stop=window_end)
@@ -79,7 +81,12 @@ def evaluate(wave, plan, vdd):
             results["i_awake_ua"] = average(time, current, woken[0], slept[0]) * 1e6
             results["energy_pj"] = (drawn - asleep) * (t_asleep - t_en) * vdd * 1e12
             results["t_asleep_us"] = (t_asleep - t_en) * 1e6
-        excursions.append(extreme_deviation(time, vref, t_en, t_sleep, value_at(time, vref, t_en)))
+        before = value_at(time, vref, t_en)
+        excursions.append(extreme_deviation(time, vref, t_en, t_sleep, before))
+        strobes = crossings(time, strobe, half, rising=True, start=t_en, stop=t_sleep)
+        if not strobes:
+            raise MeasureError(f"no strobe between en at {t_en * 1e6:.3f} us and busy's fall")
+        strobe_errors.append(value_at(time, vref, strobes[0]) - before)
 
         if not rises or rises[0] + READ_DELAY > window_end:
             errors += 1
@@ -96,6 +103,8 @@ def evaluate(wave, plan, vdd):
     results["t_valid_us"] = max(wake_times) * 1e6
     results["code_errors"] = errors
     results["vref_excursion_mv"] = max(excursions) * 1e3
+    # vref at the first strobe of each conversion against its value at en, the larger in size with its sign
+    results["vref_strobe_error_mv"] = max(strobe_errors, key=abs) * 1e3
     return results
 
 

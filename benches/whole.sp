@@ -67,7 +67,7 @@ xl6     busy    0 0 vdrv vdrv nc6 sky130_fd_sc_hd__inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(en) v(xdut.wake) v(vin) v(xdut.vref) v(xdut.vtop) v(valid) v(busy) v(range_q) v(code0) v(code1) v(code2) v(code3)
+save i(vdd) v(en) v(xdut.wake) v(xdut.strobe) v(vin) v(xdut.vref) v(xdut.vtop) v(valid) v(busy) v(range_q) v(code0) v(code1) v(code2) v(code3)
 
 * ---- Calibration: vtop awake ---------------------------------------------------
 tran 20n 12u
@@ -86,7 +86,7 @@ echo "vtop $vtop_measured" > whole_plan.txt
 echo "sleep 5e-6 25e-6" >> whole_plan.txt
 echo "conversion 0 5" >> whole_plan.txt
 echo "conversion 1 10" >> whole_plan.txt
-wrdata whole_wave.txt isup v(en) v(xdut.wake) v(vin) v(xdut.vref) v(valid) v(busy) v(range_q) v(code0) v(code1) v(code2) v(code3)
+wrdata whole_wave.txt isup v(en) v(xdut.wake) v(xdut.strobe) v(vin) v(xdut.vref) v(valid) v(busy) v(range_q) v(code0) v(code1) v(code2) v(code3)
 .endc
 
 .end

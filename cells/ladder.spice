@@ -5,40 +5,42 @@
 .subckt ladder vdd vss vtop fine r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15
 
 * ---- Segments ----
-* 62.5 kOhm each, 2.0 MOhm in all. The 90 um2 body gives a segment sigma of
-* 0.22 %, from the kit's res_high_po matching of 2.06 % um.
-xr1     t1    vss   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr2     t2    t1    vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr3     t3    t2    vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr4     t4    t3    vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr5     t5    t4    vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr6     t6    t5    vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr7     t7    t6    vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr8     t8    t7    vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr9     t9    t8    vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr10    t10   t9    vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr11    t11   t10   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr12    t12   t11   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr13    t13   t12   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr14    t14   t13   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr15    t15   t14   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr16    t16   t15   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr17    t17   t16   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr18    t18   t17   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr19    t19   t18   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr20    t20   t19   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr21    t21   t20   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr22    t22   t21   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr23    t23   t22   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr24    t24   t23   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr25    t25   t24   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr26    t26   t25   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr27    t27   t26   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr28    t28   t27   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr29    t29   t28   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr30    t30   t29   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr31    t31   t30   vss  sky130_fd_pr__res_high_po_0p69 l=131
-xr32    vtop  t31   vss  sky130_fd_pr__res_high_po_0p69 l=131
+* 43.9 kOhm each, 1.40 MOhm in all, so that the taps charge the comparator
+* inputs within the wake at ss, 1.62 V, 0 C. The 63 um2 body gives a segment
+* sigma of 0.26 %, from the kit's res_high_po matching of 2.06 % um, which is
+* 0.1 mV on a fine-range LSB.
+xr1     t1    vss   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr2     t2    t1    vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr3     t3    t2    vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr4     t4    t3    vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr5     t5    t4    vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr6     t6    t5    vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr7     t7    t6    vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr8     t8    t7    vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr9     t9    t8    vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr10    t10   t9    vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr11    t11   t10   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr12    t12   t11   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr13    t13   t12   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr14    t14   t13   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr15    t15   t14   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr16    t16   t15   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr17    t17   t16   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr18    t18   t17   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr19    t19   t18   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr20    t20   t19   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr21    t21   t20   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr22    t22   t21   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr23    t23   t22   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr24    t24   t23   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr25    t25   t24   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr26    t26   t25   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr27    t27   t26   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr28    t28   t27   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr29    t29   t28   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr30    t30   t29   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr31    t31   t30   vss  sky130_fd_pr__res_high_po_0p69 l=92
+xr32    vtop  t31   vss  sky130_fd_pr__res_high_po_0p69 l=92
 
 * ---- Range inverter ----
 xmfp    finb  fine  vdd   vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -17,6 +17,11 @@ xmd    ib1   ib1   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=4    ad=0.2
 xmdc   ibias ibias ib1   vss  sky130_fd_pr__nfet_01v8      w=0.5   l=2    ad=0.145 as=0.145 pd=1.58 ps=1.58     ; cascode bias, same current density as xmac
 
 * ---- Start mirror, 160 nA ----
+* At wake ns rises about 0.45 V to its working level, and xmac's gate charge
+* pushed ibias up by 80 mV. The 20 nA diode took a microsecond to pull it
+* back, and every bias line and vtop moved with it. enb falls at the same
+* edge, and xmce takes about as much charge back.
+xmce   enb   ibias sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05                                                     ; 2.8 fF
 * Eight copies of the diode unit. Units of another length than the diode made
 * the ratio rise 10 % from 0 to 70 C, and the cascode holds ns near ib1, which
 * the supply otherwise moved through DIBL by 3 % over 1.62 to 1.98 V.
@@ -84,14 +89,26 @@ xmpo   vout  enb   vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.2
 * Holds both pair drains 0.2 V above the tail, so x no longer reaches the pair
 * through DIBL as the supply moves. vcas is the tail plus the Vgs of a narrow
 * standard-Vt diode, and the LVT cascode's lower Vgs leaves the pair its
-* headroom at every corner. Asleep vcas is parked at vdd for a fast wake, and
-* xmcw opens the diode. Without it the parked vcas pulled the tail up to
-* 1.26 V asleep, and vref dipped 0.14 mV more at wake.
+* headroom at every corner. Asleep, xmcw opens the diode and vcas is parked on
+* the ibias diode stack, about 0.2 V under its awake level whatever the supply.
+* Parked at vdd, it held d1 0.8 V above its awake level, and d1's fall at wake
+* drew a supply-dependent charge from vref through xm1's overlap. The charge
+* lands on the ibias stack at sleep, not on vref.
 xm1c   x     vcas  d1    vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=1    ad=4.64 as=4.64 pd=33.16 ps=33.16     ; Vds 0.14 V at ss, 1.62 V, 0 C
 xm2c   vout  vcas  d2    vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=1    ad=4.64 as=4.64 pd=33.16 ps=33.16
 xmcd   vcas  vcas  cs    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; level shift, 80 to 100 nA
 xmcw   cs    en    tail  vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; open asleep
 xmcs   vcas  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1     l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58       ; from the vbp line
-xmcp   vcas  en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; park at vdd
+xmcp   vcas  en    ibias vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; park at the ibias diodes
+
+* ---- Wake charge return ----
+* At wake xm1's gate takes about 3 fC from vref as the tail falls from its
+* asleep level, and vref then recovers only with the core's 25 us time
+* constant. This finger hangs on vin with vout on both sides. Asleep vout is
+* low and it is inverted, awake it sits at zero Vgs, so it returns the charge
+* as vtop rises and takes it back at sleep. Both follow the same threshold, so
+* the return tracks over process and temperature. Its width allows for the
+* drawn vin-to-vout and vin-to-fb wiring (1.2 fF), which returns the rest.
+xmk    vout  vin   vout  vss  sky130_fd_pr__nfet_01v8      w=0.56  l=0.5  ad=0.162 as=0.162 pd=1.70 ps=1.70
 
 .ends ref_buf

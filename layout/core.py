@@ -816,19 +816,24 @@ def stack(cell, x0, bottom, rows, shield=()):
     return buses, box
 
 
+XCE = 1.05           # xmce, cap_mim_m3_1 from ibias to enb
+
+
 def ref_buf(lib):
     cell = lib.new_cell("ref_buf")
     nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
     nlvt, plvt = nfet + "_lvt", pfet + "_lvt"
-    # vss lies between vin and fb in the channel, because fb swings at every wake
-    ports = ["vdd", "en", "vin", "vss", "fb", "vout", "ibias", "vbn", "vbp"]
+    # vss lies between vin and fb in the channel, because fb swings at every
+    # wake, and ibias runs between vdd and ib1, both quiet, because every swing
+    # coupled onto it moves all the bias lines for a microsecond
+    ports = ["vbp", "vbn", "en", "vout", "fb", "vss", "vin", "vdd", "ibias"]
 
     # ---- left: bias pfets and the start mirror, the load quad above them
     kinds = {"e": ("enb", "en", "vdd", 1, 0.15),        # xmenp
              "b": ("pa", "en", "vdd", 1, 0.15),         # xmpb
              "p": ("vbp", "en", "vdd", 1, 0.15),        # xmpp
              "x": ("x", "en", "vdd", 1, 0.15),          # xmpx
-             "q": ("vcas", "en", "vdd", 1, 0.15),       # xmcp
+             "q": ("vcas", "en", "ibias", 1, 0.15),     # xmcp
              "c": ("vcas", "vbp", "vdd", 1, 4),         # xmcs
              "N": ("vbn", "pa", "vdd", 4, 2, plvt),     # xmn0, xmn1
              "A": ("pa", "pa", "vdd", 4, 2, plvt),      # xmpa
@@ -860,13 +865,14 @@ def ref_buf(lib):
              "D": ("vss", "vss", "vss", 2, 2)}
     tail = [("DTTTTNTTTTD", kinds, nfet), ("DTTTTKTTTTD", kinds, nfet)]
     # pair xm1 (A) and xm2 (B) beside their cascodes xm1c (a) and xm2c (b), each
-    # device two fingers on opposite corners of its quad
+    # device two fingers on opposite corners of its quad; the wake charge
+    # return xmk (k) heads the first row on the pair's vin bus
     kinds = {"A": ("d1", "vin", "tail", 4, 0.5), "B": ("d2", "fb", "tail", 4, 0.5), "D": ("vss", "vss", "vss", 4, 0.5),
              "a": ("x", "vcas", "d1", 8, 1, nlvt), "b": ("vout", "vcas", "d2", 8, 1, nlvt),
-             "d": ("vss", "vss", "vss", 8, 1, nlvt)}
-    pair = [("DABDdabd", kinds, nfet), ("DBADdbad", kinds, nfet)]
+             "d": ("vss", "vss", "vss", 8, 1, nlvt), "k": ("vout", "vin", "vout", 0.56, 0.5)}
+    pair = [("kDABDdabd", kinds, nfet), ("DBADdbad", kinds, nfet)]
     right, right_box = stack(cell, max(load_box[2], mirror_box[2]) + 3.0, 0.0, bias_n + tail + pair,
-                             shield=[("vin", "fb")])
+                             shield=[("vin", "fb"), ("enb", "ibias")])
 
     # ---- routing
     # Each net is chained up its column on met3, and the chains meet on met2
@@ -886,7 +892,8 @@ def ref_buf(lib):
                     break
             else:
                 chains[net].append([entry])
-    channel = ports + sorted(net for net, found in chains.items() if len(found) > 1 and net not in ports)
+    channel = ports + sorted((net for net, found in chains.items() if len(found) > 1 and net not in ports),
+                             key=lambda net: (net != "ib1", net == "enb", net))
     bus = {net: -1.5 - 0.8 * k for k, net in enumerate(channel)}
 
     # Straps take the leftmost free place, and every bus is drawn only as far
@@ -948,6 +955,28 @@ def ref_buf(lib):
                 hwire(cell, "m2", drawn, x, y, PAD["m2"])
             else:
                 rect(cell, "m1", drawn - 0.1, y - 0.185, x + 0.16, y + 0.185)
+    # xmce below the channel: ibias on the met3 plate, rising on a strap to its
+    # bus, and enb on the capm plate, whose met4 tab drops below the capacitor
+    # and returns on met3 to the enb bus, the lowest
+    capm_y1 = min(bus.values()) - 1.5
+    capm_y0 = capm_y1 - XCE
+    strap_x = spines.place(min(channel_x["ibias"]) - 10.0, max(channel_x["ibias"]) + 10.0,
+                           capm_y1, bus["ibias"], near=min(channel_x["ibias"]))
+    capm = rect(cell, "capm", strap_x - XCE / 2, capm_y0, strap_x + XCE / 2, capm_y1)
+    plate = rect(cell, "m3", *grow(capm, 0.2))
+    spines.draw(strap_x, bus["ibias"], plate[3] - 0.2, "m2", "m3")
+    rect(cell, "m4", *grow(capm, -0.2))
+    rect(cell, "via3", strap_x - 0.1, center(capm)[1] - 0.1, strap_x + 0.1, center(capm)[1] + 0.1)
+    land_y = capm_y0 - 2.0
+    rect(cell, "m4", strap_x - 0.2, land_y, strap_x + 0.2, center(capm)[1])
+    via(cell, strap_x, land_y, "m3", "m4")
+    enb_x = snap(strap_x + 2.4)
+    hwire(cell, "m3", strap_x, enb_x, land_y, 0.3)
+    spines.used.append((enb_x, land_y, bus["enb"]))
+    spines.draw(enb_x, bus["enb"], land_y, "m2", "m3")
+    channel_x["ibias"].append(strap_x)
+    channel_x["enb"].append(enb_x)
+
     # the vss bus runs on wherever vin and fb both do
     span = {net: (min(xs), max(xs)) for net, xs in channel_x.items()}
     both = (max(span["vin"][0], span["fb"][0]), min(span["vin"][1], span["fb"][1]))

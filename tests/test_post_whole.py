@@ -8,7 +8,7 @@ from measure import MeasureError
 
 VDD = 1.8
 US = 1e-6
-NAMES = ["time", "isup", "v(en)", "v(xdut.wake)", "v(vin)", "v(xdut.vref)", "v(valid)", "v(busy)", "v(range_q)",
+NAMES = ["time", "isup", "v(en)", "v(xdut.wake)", "v(xdut.strobe)", "v(vin)", "v(xdut.vref)", "v(valid)", "v(busy)", "v(range_q)",
          "v(code0)", "v(code1)", "v(code2)", "v(code3)"]
 
 
@@ -28,7 +28,7 @@ def level_at(points, when):
 
 
 def make_wave(codes=(5, 10), ranges=(0, 1), valid_two=True, sleep_ua=0.5, awake_ua=6.0, wake_us=(8.0, 8.0),
-              tail_ua=1.0, tail_us=1.0):
+              tail_ua=1.0, tail_us=1.0, strobe_mv=(0.0, 0.0), strobes=True):
     en = edges([(25.02 * US, 1), (30 * US, 0), (35.02 * US, 1), (40 * US, 0)], 0)
     busy = edges([(28 * US, 1), (33 * US, 0), (38 * US, 1), (43 * US, 0)], 0)
     valid_changes = [(28 * US, 0), ((25.02 + wake_us[0]) * US, 1), (38 * US, 0)]
@@ -37,13 +37,14 @@ def make_wave(codes=(5, 10), ranges=(0, 1), valid_two=True, sleep_ua=0.5, awake_
     valid = edges(valid_changes, 1)
     range_q = edges([(38 * US, ranges[1])], ranges[0])
     wake = edges([(28 * US, 1), (33 * US, 0), (38 * US, 1), (43 * US, 0)], 0)
+    strobe = edges([(32 * US, 1), (32.5 * US, 0), (42 * US, 1), (42.5 * US, 0)] if strobes else [], 0)
     tails = [(33 * US, (33 + tail_us) * US), (43 * US, (43 + tail_us) * US)]
     bits = [edges([(25.02 * US + wake_us[0] * US - 1e-9, (codes[0] >> k) & 1),
                    (35.02 * US + wake_us[1] * US - 1e-9, (codes[1] >> k) & 1)], 0) for k in range(4)]
 
     times = sorted({round(t * 1e12) / 1e12 for t in [i * 0.05 * US for i in range(0, 901)]}
-                   | {edge for wave in [en, busy, valid, range_q] + bits for edge, _ in wave[1:]}
-                   | {edge + 1e-9 for wave in [en, busy, valid, range_q] + bits for edge, _ in wave[1:]}
+                   | {edge for wave in [en, busy, valid, range_q, strobe] + bits for edge, _ in wave[1:]}
+                   | {edge + 1e-9 for wave in [en, busy, valid, range_q, strobe] + bits for edge, _ in wave[1:]}
                    | {end for _, end in tails} | {end + 1e-9 for _, end in tails})
     rows = []
     for when in times:
@@ -51,7 +52,10 @@ def make_wave(codes=(5, 10), ranges=(0, 1), valid_two=True, sleep_ua=0.5, awake_
         tail = any(start < when <= end for start, end in tails)
         current = (awake_ua if awake else tail_ua if tail else sleep_ua) * 1e-6
         vref = 1.2 + (0.004 if 29 * US < when < 30 * US else 0.0)
-        rows.append([when, current, VDD * level_at(en, when), VDD * level_at(wake, when), 0.4, vref, VDD * level_at(valid, when),
+        # vref away from its level at en over each strobe's first microsecond
+        vref += sum(shift * 1e-3 for shift, start in zip(strobe_mv, (31.5 * US, 41.5 * US)) if start < when < start + US)
+        rows.append([when, current, VDD * level_at(en, when), VDD * level_at(wake, when),
+                     VDD * level_at(strobe, when), 0.4, vref, VDD * level_at(valid, when),
                      VDD * level_at(busy, when), VDD * level_at(range_q, when)]
                     + [VDD * level_at(bit, when) for bit in bits])
     return {name: [row[i] for row in rows] for i, name in enumerate(NAMES)}
@@ -72,6 +76,23 @@ def test_right_codes_give_known_figures():
     assert results["energy_pj"] == pytest.approx((5 * 5.5 + 0.9 * 0.5) * VDD, rel=1e-2)
     assert results["t_valid_us"] == pytest.approx(8.0, abs=0.01)
     assert results["vref_excursion_mv"] == pytest.approx(4.0, rel=1e-2)
+    assert results["vref_strobe_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_vref_error_at_the_strobe_keeps_its_sign_in_either_order():
+    for shifts in ((-0.5, 0.2), (0.2, -0.5)):
+        results = post_whole.evaluate(make_wave(strobe_mv=shifts), PLAN, VDD)
+        assert results["vref_strobe_error_mv"] == pytest.approx(-0.5, abs=1e-6)
+        assert results["vref_excursion_mv"] == pytest.approx(4.0, rel=1e-2)
+
+
+def test_missing_strobe_fails():
+    with pytest.raises(MeasureError):
+        post_whole.evaluate(make_wave(strobes=False), PLAN, VDD)
+    wave = make_wave()
+    del wave["v(xdut.strobe)"]
+    with pytest.raises(MeasureError):
+        post_whole.evaluate(wave, PLAN, VDD)
 
 
 def test_wake_time_is_the_worse_conversion_in_either_order():

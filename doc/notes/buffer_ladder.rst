@@ -291,9 +291,11 @@ the load's mirror node down from vdd. vtop began to rise 1.2 us after wake.
 The rest is the ladder. With vtop forced to its final value 10 ns after wake
 in the same deck, tap 19 still needed 2.79 us to come within 1 mV, because the
 2 MOhm ladder charges the comparator inputs. Even a buffer that settled at once
-would leave 1.2 us at ss_cold. vref's kick at wake (-2.3 mV at ss_cold with the
-2.05 pF xcv) recovers within 1 mV before vtop settles and does not set the
-figure.
+would leave 1.2 us at ss_cold. The figures of this note were judged against
+the last sample of a 12 us run and on tap 19 alone, and the sentence that
+followed here, that vref's kick at wake recovers within 1 mV before vtop
+settles, is wrong: vref was still 1.0 to 1.9 mV low at the strobe. Note 14
+gives the figures judged against the awake operating point.
 
 The start mirror's PMOS diode and its copies (xmpa, xmn0, xmn1) are now LVT,
 which also answers note 12. pa falls only 0.57 V, and vtop rises 0.45 us
@@ -397,3 +399,186 @@ fb, total                           19.1         20.2
 
 The cell grew from 6 881 to 7 029 um2. The phase margin is 87.1, 86.4 and
 87.7 degrees at tt, ss_cold and ff_hot (extracted, with the core).
+
+14 Wake judged against the last sample
+======================================
+
+The buffer bench judged the 1 mV band against the last sample of a 12 us run,
+on vtop and tap 19 alone. vref recovers from the wake with a time constant of
+about 17 us and a slow tail of about 0.2 mV that lasts some 200 us, so the last
+sample was itself 0.7 to 0.8 mV low. The figure was wrong in both directions:
+4.32 us at g_ff_lv_hot_rchigh where a 60 us run gave 3.18 us, and 3.83 us at
+ss_cold while tap 22 entered its band only at 4.19 us. The strobe time was a
+typed constant.
+
+The bench now wakes the chain twice from sleep, once in each range, and
+judges vtop and the fifteen selected taps of each range against an operating
+point of the awake chain in the same range. The comparator inputs are gates
+and the bench's clock is static, so the operating point is the state that the
+taps settle to. It agreed with the end of a 1 ms transient within 0.001 mV at
+tt and at g_ff_lv_hot_rchigh (scratch copy of the deck, both ranges), while an
+80 us transient still ended 0.16 mV low. The post script prints the slowest
+node as ``slowest_tap_number`` (2 to 31, 32 for vtop) and ``slowest_range``,
+and takes the strobe's cycle from the control's RTL (STROBE_SET plus one cycle
+after wake), so that a change of the sequence moves the figure. It also prints
+vref's error at the strobe against the same operating point and its largest
+dip after wake.
+
+Judged this way, the design of the start-up repair (e244348, core and ref_buf
+extracted, ``signoff sim signoff/backuprailgauge.toml buffer --corner
+tt,ss_cold,ff_hot`` and the same on ``signoff/outside/grid.toml`` at its 40
+corners, 2026-12-24T04:25Z) settled as in the following table. At most corners
+the slowest node was vtop itself, which follows vref back from the wake.
+
+=================== ============ ============ ============ ================
+Corner              Settling, us Margin, us   Slowest node vref at strobe, mV
+=================== ============ ============ ============ ================
+tt                  9.65         -5.65        vtop, full   -1.42
+ss_cold             4.19         -0.19        tap 22, fine -1.02
+ff_hot              12.46        -8.46        vtop, full   -1.86
+Grid, worst         14.65        -10.65       vtop, full   -1.63
+Grid, best          3.74         0.26         tap 21, fine -1.02
+=================== ============ ============ ============ ================
+
+The grid's worst corner was g_ff_hv_hot_rchigh and its best
+g_fs_lv_cold_rchigh. 38 of the 40 grid corners missed the 1 us margin.
+
+15 vref's charge at wake
+========================
+
+vref dipped 2.2 to 2.8 mV at wake and was still 1.0 to 1.9 mV low at the
+strobe, because the pair device on vref (xm1) takes charge at wake and the
+core returns it only through R2 and xcv. A scratch transient of the buffer
+bench's deck with a 0 V source in series with ref_buf's vin (extracted
+ref_buf of e244348, wake at 2 us) gave the net charge 4 us after wake as 4.41,
+3.38 and 5.49 fC at tt, ss_cold and ff_hot and 3.94 fC at g_ff_lv_hot_rchigh.
+The same runs with the transistor alone between ideal sources split it. About
+3 fC follows the tail's fall from its asleep level (0.91 V, the pair off) to
+its awake level (0.53 V at tt). The rest is xm1's overlap to d1, which fell
+0.78 V at wake because vcas was parked at vdd, so this part grew with the
+supply (3.94 fC at ff and 1.62 V, 5.49 fC at ff and 1.98 V).
+
+Three ways of returning the charge were tried in the schematic at tt, ss_cold,
+ff_hot and g_ff_lv_hot_rchigh.
+
+- vcas parked on vin asleep makes the charge independent of the supply (2.85
+  to 3.40 fC), but vcas carries about 0.2 pF of cascode gate, which would then
+  be handed to vref at every sleep, so it was not kept.
+- A 3 fF MIM capacitor from vin to vout returns the charge as vtop rises, but
+  the kit's MIM spreads by about 25 % over its capacitance corners, which left
+  -2.1 to +0.5 fC.
+- An NMOS finger with its gate on vin and both diffusions on vout is inverted
+  asleep (vout low) and off awake (Vgs near zero). Its charge follows the same
+  threshold as the pair's, and with vcas parked on the ibias diode stack
+  (about 1.13 V at tt, whatever the supply) the remainder was -0.56 to
+  +0.12 fC with a 1.2 um finger.
+
+The last was kept. Drawn, the finger's own wiring and the vin-to-vout and
+vin-to-fb wiring already return about 1.2 fF times vtop, and a 1.2 um finger
+returned 1.3 to 2.3 fC too much (extracted, same scratch runs), so the finger
+is 0.56 um wide. The extracted remainder is -0.56 to +0.42 fC. The charge that
+vcas held asleep now lands on the ibias stack at sleep. vref's error at the
+strobe and its dip, against the awake operating point, are given in the
+following table (buffer bench, core and ref_buf extracted, after all the
+repairs of notes 15 to 18).
+
+=================== =============== =============== ===============
+Corner              vref at strobe, vref dip, mV    Margin, us
+                    mV
+=================== =============== =============== ===============
+tt                  -0.10           3.49            1.66
+ss_cold             -0.13           2.34            1.24
+ff_hot              +0.05           5.18            1.78
+Grid, 40 corners    -0.28 to +0.29  2.0 to 5.7      1.09 to 2.09
+=================== =============== =============== ===============
+
+The figures at tt, ss_cold and ff_hot come from ``signoff sim
+signoff/backuprailgauge.toml buffer --corner tt,ss_cold,ff_hot``
+(2026-12-24T05:07Z) and the grid's from ``signoff sim signoff/outside/grid.toml
+buffer`` at its 40 corners (2026-12-24T05:09Z, crossing corners record,
+section 6). The dip is now larger, because the finger returns the charge only
+as vtop rises, about a microsecond after the pair has taken it. It has passed
+by the strobe. In the whole bench vref at the strobe is -0.13 to +0.30 mV
+from its value at en (``signoff sim signoff/backuprailgauge.toml whole
+--corner tt,ss_cold,ff_hot``, 2026-12-24T05:14Z).
+
+16 ibias kicked at wake
+=======================
+
+With vref's charge returned, vtop still rose 3 to 5 mV above its final value
+about 1 us after wake at ss_cold and at the hot corners with high R and C, and
+came back with a time constant of about 0.8 us. The ibias line had jumped 60
+to 80 mV at wake, and the 20 nA diode (0.4 to 0.5 uS) pulled it back over a
+microsecond while the start mirror, vbn, vbp and every tail current followed
+it. vtop follows the tail through the ladder's share of it (note 17).
+
+Two sources were found. In the layout ibias ran in the channel between vout and
+vbn, and its bus in the bias row lay beside enb's. The extracted coupling to
+those three nets was 4.7 fF to vbn, 3.2 fF to vout and 2.1 fF to enb, which
+summed to about +2.7 fC at wake. The channel now runs ibias between vdd and
+ib1, both quiet, and a vss bus separates the enb and ibias buses in the bias
+row. The wiring's share is now about 0.1 fC (extracted couplings times each
+net's swing at wake). The second source is the start mirror itself. Asleep
+its output node ns sits 0.43 V under its working level, and at wake xmac's
+gate charge follows ns up and lifts ibias by about 80 mV (schematic of
+ref_buf at g_ff_lv_hot_rchigh, scratch copy of the bench's deck). A 2.8 fF MIM
+capacitor (xmce) from ibias to enb, which falls at the same edge, takes about
+as much charge back, and the peak fell to 25 mV in the same run.
+
+Two other ways were tried in the same run. An NMOS capacitor of W=0.8 L=1
+from ibias to enb conducts only once enb falls a threshold below ibias, and
+left 44 mV. Switching the start mirror at its sources rather than at pa left
+ns floating high asleep. ibias then fell 73 mV at wake and vtop rose 1.5 us
+later, so neither was kept.
+
+The reordered channel raised the margin at ss_cold from 0.89 to 1.24 us, and
+xmce raised the five worst grid corners of that design (0.90 to 0.99 us) to
+1.09 to 1.22 us (buffer bench, extracted). ref_buf grew from 7 029 to
+7 436 um2 for the capacitor, which sits below the channel.
+
+17 Ladder value
+===============
+
+At ss_cold the 2 MOhm ladder charging about 1.1 pF of comparator inputs set
+the settling of the taps (tap 22 entered its band 3.61 us after wake in a
+scratch run with the repairs of note 15 and the comparators of that time).
+The segments are now 92 um long, 43.9 kOhm each and 1.40 MOhm in all, and the
+same run gave 2.52 us (2.87 us with 1.6 MOhm). The choice costs the following.
+
+- The ladder draws 0.88 uA at tt instead of 0.62 uA, about 0.26 uA more while
+  awake and 2 pJ more a conversion.
+- The segment sigma rises from 0.22 % to 0.26 %, 0.1 mV on a fine-range LSB
+  of 37.5 mV, against comparator offsets of 2 to 3 mV.
+- The ladder's share of the buffer's tail rises from 0.12 to 0.17, so vtop
+  sits 16.2 mV under vref at tt instead of 11.4 mV, and the buffer's loop gain
+  falls from 39.6 to 36.7 dB (buffer bench, tt). vtop also follows a change
+  of the tail current 40 % more, which note 16 made small.
+- The drop drifts with temperature, because the tail is PTAT and the ladder
+  current is not. The ladder top's temperature coefficient at the worst supply
+  rose from 17.6, 18.5 and 17.0 ppm/C (CI run at 247e874) to 21.9, 22.9 and
+  21.2 ppm/C at tt, ss_cold and ff_hot (``signoff sim
+  signoff/backuprailgauge.toml tc --corner tt,ss_cold,ff_hot``, extracted,
+  2026-12-24T05:16Z), over the project's 20 ppm/C stretch aim, which is now
+  listed as unmet. Its line regulation rose from 3.25, 3.54 and 3.18 to 3.80,
+  4.22 and 3.62 mV/V. The reference's own TC (9.1 to 9.6 ppm/C) is unchanged,
+  and 22.9 ppm/C is 2 mV over 0 to 70 C, 0.05 fine-range LSB.
+
+18 Tap overshoot at ff, 1.62 V, 70 C, high R and C
+==================================================
+
+At g_ff_lv_hot_rchigh taps 24 to 26 rose 1.3 to 1.7 mV above their final
+values 3.5 us after wake and came back over 2 us, while vtop stood only
+0.4 mV high. A scratch run that printed the taps with comparator 9's
+preamplifier nodes (tap 25 in the fine range, vin at 0.6 V) showed the path.
+With its tap far above vin the whole tail flowed in xinr, and pre_ref sat at
+0.55 V over a 0.49 V tail, so xinr was in triode and half its channel coupled
+its gate to its drain. After the ibias kick of note 16, vbn came back from
+24 mV high with a time constant of about 0.7 us, pre_ref rose from 114 mV
+under its final value with it, and through xinr's channel it lifted the tap,
+which the ladder holds through about 0.4 MOhm.
+
+The clamps across the preamplifier outputs of both comparator types keep
+their outputs out of triode (Comparator design notes), and note 16 removed
+most of the bias transient. In the buffer bench at that corner the taps now
+follow vtop's own overshoot of 2.3 mV from below, tap 25 at most 0.71 mV over
+its final value after 3 us.
