@@ -1,44 +1,64 @@
 # ----------------------------------------------------------------------------
 # Makefile   build, benches and checks of backuprailgauge
 # ----------------------------------------------------------------------------
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-LOGIC   := build/logic
-VENV    := build/venv
-GDS     := build/gds
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python
+READY      := $(VENV)/.ready
 PYTHON_EXE ?= /opt/eda/bin/python3
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOGIC      := build/logic
+GDS        := build/gds
+SIM        := signoff sim signoff/backuprailgauge.toml
 
-.PHONY: all logic flow venv layout plots datasheet-runs curves tables demo crossings grid terms codes5 test unit signoff pending clean
+export PDK_ROOT  ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+
+# The benches' post scripts and the model bench call plain python3, which must
+# be the venv's so that they import what it holds.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv logic flow layout plots datasheet-runs curves tables demo quick crossings grid terms codes5 \
+        test unit signoff pending clean
 
 all: logic layout
+
+# ---- python environment ---------------------------------------------------------
+# The system python3 with its own packages, and from PyPI what the project
+# imports on top. numpy is fetched only where the system has none.
+PACKAGES := pytest==9.2.0 gdstk==1.0.2
+NUMPY    := numpy==2.2.4
+PIP      := $(PYTHON) -m pip install --quiet --disable-pip-version-check
+
+venv: $(READY)
+
+$(READY):
+	@test -x /usr/bin/python3 || { echo "make: /usr/bin/python3 is missing, install the Debian package python3"; exit 1; }
+	@/usr/bin/python3 -c "import ensurepip, venv" 2>/dev/null || \
+	    { echo "make: /usr/bin/python3 cannot make a venv, install the Debian package python3-venv"; exit 1; }
+	/usr/bin/python3 -m venv --system-site-packages $(VENV)
+	$(PIP) $(PACKAGES)
+	$(PYTHON) -c "import numpy" 2>/dev/null || $(PIP) $(NUMPY)
+	touch $@
 
 # ---- conversion control -------------------------------------------------------
 logic: $(LOGIC)/ctrl.spice
 
 # Stock OpenROAD flow of ctrl into build/flow (CI runs it as the bench flow)
-flow:
+flow: $(READY)
 	$(PYTHON) logic/flow.py
 
 $(LOGIC)/ctrl_synth.v $(LOGIC)/ctrl_synth.json: rtl/ctrl.sv logic/synth.tcl
 	mkdir -p $(LOGIC)
 	LOGIC_OUT=$(LOGIC) TMPDIR=/tmp yosys -q -l $(LOGIC)/synth.log -c logic/synth.tcl
 
-$(LOGIC)/ctrl.spice: $(LOGIC)/ctrl_synth.json logic/netlist_spice.py
+$(LOGIC)/ctrl.spice: $(LOGIC)/ctrl_synth.json logic/netlist_spice.py | $(READY)
 	$(PYTHON) logic/netlist_spice.py $< $@
 
 # ---- layout ---------------------------------------------------------------------
-venv: $(VENV)/.stamp
-
-$(VENV)/.stamp:
-	/usr/bin/python3 -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install gdstk==1.0.2
-	touch $@
-
 # Every cell that layout/core.py knows, redrawn on every call (under a second)
 # so that a patched script is never taken as up to date
-layout: $(VENV)/.stamp
-	$(VENV)/bin/python layout/core.py $(GDS)
+layout: $(READY)
+	$(PYTHON) layout/core.py $(GDS)
 
 plots: layout
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/plots
@@ -47,7 +67,6 @@ plots: layout
 # The runs that doc/plots/curves.py reads, one target each so that make -j runs
 # them side by side. Core extracted, as in CI.
 PLOTENV := build/plotenv
-SIM     := signoff sim signoff/backuprailgauge.toml
 SHEET_RUNS := sheet-tc sheet-whole sheet-codes sheet-startup sheet-model
 .PHONY: $(SHEET_RUNS)
 
@@ -73,12 +92,17 @@ curves: $(PLOTENV)/.stamp
 	$(PLOTENV)/bin/python doc/plots/curves.py
 
 # ---- sizing tables (committed, slow) -------------------------------------------
-tables:
+tables: $(READY)
 	$(PYTHON) sizing/gmid.py
 
-# ---- demonstration --------------------------------------------------------------
-demo: logic
-	signoff sim signoff/backuprailgauge.toml whole --corner tt --samples 0
+# ---- demonstration and daily work -------------------------------------------
+# The whole-converter bench at tt, two conversions from sleep (about 6 CPU-minutes)
+demo: logic layout
+	$(SIM) whole --corner tt --samples 0
+
+# Unit tests, then the buffer's wake at tt (about 1.5 CPU-minutes)
+quick: unit
+	$(SIM) buffer --corner tt --out build/quick
 
 # ---- crossings (outside CI) ---------------------------------------------------
 # Each block's shortest bench at the crossing corners of
@@ -106,12 +130,13 @@ crossings: logic layout
 
 # ---- corner grid (outside CI) -------------------------------------------------
 # The forty corners of signoff/outside/grid.toml for the start-up, the core
-# loop and the buffer's wake, one bench at a time. tc sweeps supply and
-# temperature itself, so it runs at the ten process and R-and-C pairs alone.
+# loop, the buffer's wake and the latch decisions, one bench at a time. tc
+# sweeps supply and temperature itself, so it runs at the ten process and
+# R-and-C pairs alone.
 GRID_FILE    := signoff/outside/grid.toml
-GRID_CORNERS := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('$(GRID_FILE)', 'rb'))['corner']))")
-GRID_TC      := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('$(GRID_FILE)', 'rb'))['corner'] if c['name'].endswith(('_lv_cold_rclow', '_lv_cold_rchigh'))))")
-GRID_BENCHES := startup loop buffer tc
+GRID_CORNERS  = $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('$(GRID_FILE)', 'rb'))['corner']))")
+GRID_TC       = $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('$(GRID_FILE)', 'rb'))['corner'] if c['name'].endswith(('_lv_cold_rclow', '_lv_cold_rchigh'))))")
+GRID_BENCHES := startup loop buffer latch tc
 
 grid: logic layout
 	mkdir -p build/grid
@@ -133,7 +158,11 @@ terms: logic layout
 	signoff sim signoff/outside/terms.toml terms --corner tt,ss_cold,ff_hot --schematic
 
 # ---- checks ---------------------------------------------------------------------
-test: unit signoff pending
+# The unit tests first, so that their closing line is not lost among the
+# sign-off logs; signoff/pending is printed whatever the verdicts.
+test: unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 unit: logic layout
 	$(PYTHON) -m pytest -q tests

@@ -13,10 +13,11 @@ full range spans 0 to the buffered reference vtop (about 1.23 V) in 16 codes, an
 half in 16 codes of half the size. The rail reaches the input through the harvester's divider of about 100 kOhm.
 The supply is 1.62 to 1.98 V and the temperature 0 to 70 C. There is no trim.
 
-Every figure below names the run that gave it and whether it came from the model, the schematic or the extracted
-layout. "Core extracted" means that bg_core, bg_startup and ref_buf were simulated as extracted from their drawn
-layout, and the ladder, the comparators and the control's gate netlist as schematics. The corners are tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C).
+Unless a table names another run, every figure below comes from the clean-clone CI run of the current design
+(``bash .ci/run`` at 247e874) with the core extracted. "Core extracted" means that bg_core, bg_startup and ref_buf
+were simulated as extracted from their drawn layout, and the ladder, the comparators and the control's gate
+netlist as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff,
+1.98 V, 70 C, low R and C). Earlier runs and designs are recorded in the layout notes (section 8), not here.
 
 1 Block diagram
 ---------------
@@ -37,9 +38,10 @@ The converter is built from the blocks shown below.
     clk rst_n en range cont --> ctrl (sky130_fd_sc_hd, clock-gated) --> code[3:0] range_q valid busy
 
 The bandgap forces Vref = Vbe1 + (R2/R3) Vt ln 8 with a five-transistor OTA, and a DC start-up circuit pulls its
-PMOS gates low while vref is low and lifts them back to one HVT threshold under vref while vref sits at the supply. The buffer is a single NMOS-input stage whose feedback input is a Kelvin sense of
-the ladder top. Comparators 1 to 8 (PMOS input) and 9 to 15 (NMOS input) each have a resistively loaded
-preamplifier, a StrongARM latch and an SR latch. The control counts the ones of the fifteen decisions.
+PMOS gates low while vref is low and lifts them back to one HVT threshold under vref while vref sits at the
+supply. The buffer is a single NMOS-input stage whose feedback input is a Kelvin sense of the ladder top.
+Comparators 1 to 8 (PMOS input) and 9 to 15 (NMOS input) each have a resistively loaded preamplifier, a StrongARM
+latch and an SR latch. The control counts the ones of the fifteen decisions.
 
 2 Ports
 -------
@@ -69,31 +71,42 @@ Comparator k (k = 1 to 15) compares vin with tap 2k of the ladder in the full ra
 fine range, and the code is the number of comparators whose input is above their tap. The threshold of code k is
 therefore k/16 of vtop in the full range and (16 + k)/32 of vtop in the fine range. Code 0 covers every input
 below the first threshold, including 0 V, and code 15 every input above the last, including inputs above vtop.
-The thresholds are given in the following table, as fractions of vtop and in volts at tt's vtop of 1228.5 mV
-(codes bench at tt, core extracted). The measured thresholds differ from these by each comparator's offset and by
-the tap errors (section 8).
+The thresholds are given in the following table, as fractions of vtop and in millivolts at the vtop of section 6
+at tt. The measured thresholds differ from these by each comparator's offset and by the tap errors (section 8).
 
 ====== ============ ============ ============ ============
 Code   Full, x vtop Full, mV     Fine, x vtop Fine, mV
 ====== ============ ============ ============ ============
-1      1/16         76.8         17/32        652.6
-2      2/16         153.6        18/32        691.0
-3      3/16         230.3        19/32        729.4
-4      4/16         307.1        20/32        767.8
-5      5/16         383.9        21/32        806.2
-6      6/16         460.7        22/32        844.6
-7      7/16         537.5        23/32        883.0
-8      8/16         614.2        24/32        921.4
-9      9/16         691.0        25/32        959.8
-10     10/16        767.8        26/32        998.2
-11     11/16        844.6        27/32        1036.5
-12     12/16        921.4        28/32        1074.9
-13     13/16        998.2        29/32        1113.3
-14     14/16        1074.9       30/32        1151.7
-15     15/16        1151.7       31/32        1190.1
+1      1/16         76.7         17/32        652.1
+2      2/16         153.4        18/32        690.5
+3      3/16         230.2        19/32        728.8
+4      4/16         306.9        20/32        767.2
+5      5/16         383.6        21/32        805.5
+6      6/16         460.3        22/32        843.9
+7      7/16         537.0        23/32        882.3
+8      8/16         613.8        24/32        920.6
+9      9/16         690.5        25/32        959.0
+10     10/16        767.2        26/32        997.3
+11     11/16        843.9        27/32        1035.7
+12     12/16        920.6        28/32        1074.1
+13     13/16        997.3        29/32        1112.4
+14     14/16        1074.1       30/32        1150.8
+15     15/16        1150.8       31/32        1189.1
 ====== ============ ============ ============ ============
 
-The full-range LSB is vtop/16 (76.8 mV at tt) and the fine-range LSB vtop/32 (38.4 mV).
+The full-range LSB is vtop/16 (76.7 mV at tt) and the fine-range LSB vtop/32 (38.4 mV).
+
+The whole bench converts twice from sleep, at a code centre of each range. The codes bench holds the converter in
+``cont`` and steps vin through the 16 centres of each range, to 1.2 vtop and to 0 V. The wrong codes they read are
+given in the following table.
+
+============================================= ========= ========= ========= =========
+Wrong codes                                   tt        ss_cold   ff_hot    Limit
+============================================= ========= ========= ========= =========
+Two conversions from sleep (whole)            0         0         0         0
+32 centres and 4 steps outside (codes)        0         0         0         0
+Same, two mismatch samples (codes)            0, 0                          0
+============================================= ========= ========= ========= =========
 
 .. image:: plots/transfer.png
 
@@ -116,10 +129,17 @@ Cycle    Action
 5        the code is registered, valid rises, wake and busy fall
 ======== ==========================================================================================
 
-With ``en`` rising just after a clock edge, valid rises 7.98 us after it at every corner (whole bench, core
-extracted), against a limit of 10 us. The controller must wait for the rising edge of valid, because valid stays
-high from the previous conversion until cycle 0. A change of ``en`` or ``range`` during a conversion takes effect at
-the next one.
+The time from ``en`` to valid, with ``en`` rising just after a clock edge, is given in the following table
+(whole bench).
+
+============================================= ========= ========= ========= =========
+Figure                                        tt        ss_cold   ff_hot    Limit
+============================================= ========= ========= ========= =========
+Enable to valid code, us                      7.98      7.98      7.98      10
+============================================= ========= ========= ========= =========
+
+The controller must wait for the rising edge of valid, because valid stays high from the previous conversion until
+cycle 0. A change of ``en`` or ``range`` during a conversion takes effect at the next one.
 
 With ``cont`` high the converter stays awake, strobes in every cycle and registers a code at every clock edge. A
 change of ``range`` in that mode suppresses the next strobe and drops valid for five cycles while the taps and the
@@ -128,11 +148,10 @@ comparators settle.
 5 Supply current and energy
 ---------------------------
 
-The supply currents from the whole bench of the CI run (core extracted) are given in the following table. The
-average is taken from the rising edge of ``en`` until the supply current, averaged over one clock period, is within
-10 % of its asleep level again (8.76 us later at tt). The current while awake is averaged while wake is high, and
-the energy of one conversion is the supply charge over the same window as the average, times vdd, less the asleep
-current over that time.
+The supply currents from the whole bench are given in the following table. The average is taken from the rising
+edge of ``en`` until the supply current, averaged over one clock period, is within 10 % of its asleep level again.
+The current while awake is averaged while wake is high, and the energy of one conversion is the supply charge over
+the same window as the average, times vdd, less the asleep current over that time.
 
 ================================= ========= ========= ========= ==============
 Current                           tt        ss_cold   ff_hot    Limit
@@ -141,6 +160,7 @@ Asleep, bandgap running (uA)      0.308     0.260     0.407     1.5 (0.8)
 Averaged, en to sleep (uA)        7.36      5.67      9.88      10 (tt)
 Awake, wake high (uA)             12.31     9.75      16.32
 One conversion, above asleep (pJ) 111.1     79.5      161.3
+Window of the average (us)        8.76
 ================================= ========= ========= ========= ==============
 
 .. image:: plots/supply_current.png
@@ -152,7 +172,7 @@ and the return to sleep.*
 --------------------------
 
 vref is the bandgap's output and vtop, the buffered ladder top, is the converter's full scale. The figures are
-given in the following table (CI run, core extracted, unless the line says otherwise).
+given in the following table.
 
 =========================================================== ========= ========= ========= =========
 Figure                                                      tt        ss_cold   ff_hot    Limit
@@ -164,15 +184,16 @@ vtop TC, box over 0 to 70 C, worst supply (tc), ppm/C       17.6      18.5      
 vref line, 1.62 to 1.98 V (vref), mV/V                      0.77                          1 (aim)
 vtop line, 1.62 to 1.98 V (tc), mV/V                        3.25      3.54      3.18      2 (aim)
 vref sigma, 30 mismatch samples (vref), mV                  3.50                          10
-vtop spread, 5 mismatch samples (codes), mV                 1222.7 to 1235.8
+vref excursion during a conversion (whole), mV              2.82      2.18      3.59      1 (aim)
+vtop spread, 5 mismatch samples (codes), mV (1)             1222.7 to 1235.8
 =========================================================== ========= ========= ========= =========
 
-The ladder top's line regulation misses its aim of 2 mV/V, as the reference buffer and ladder design notes
-(sections 10 and 12) record. It rose from about 2.3 mV/V when the start mirror of the buffer became LVT. The
-reference sigma is an estimate from 30 samples. It read 4.17 mV in the CI run before the start-up repair and
-3.50 mV in this one, with the start-up's new device in the netlist. During a conversion vref moves by at most
-2.82, 2.18 and 3.59 mV at tt, ss_cold and ff_hot (whole bench), above the 1 mV aimed at, because its capacitor
-was cut to 2.05 pF for the start-up. At ss_cold it is back within 1 mV before vtop settles (buffer bench).
+(1) From ``make codes5`` recorded at e544d96, before the start-up repair, and not rerun since.
+
+The ladder top's line regulation misses its aim of 2 mV/V at every corner, as the reference buffer and ladder
+design notes (sections 10 and 12) record. It rose when the start mirror of the buffer became LVT. The reference
+sigma is an estimate from 30 samples. vref's excursion during a conversion is above the 1 mV aimed at, because its
+capacitor was cut to 2.05 pF for the start-up, and its recovery before the strobe is open (design review R45).
 
 .. image:: plots/reference_drift.png
 
@@ -182,8 +203,8 @@ was cut to 2.05 pF for the start-up. At ss_cold it is back within 1 mV before vt
 ------------------------
 
 After the supply ramps, vref settles within 1 mV of its final value in the times given in the following table
-(startup bench of the CI run, core extracted). The phase margins come from Tian's method at the ports where the
-loops close (loop and buffer benches of the CI run, core extracted).
+(startup bench). The phase margins come from Tian's method at the ports where the loops close (loop and buffer
+benches).
 
 ========================================== ========= ========= ========= =============
 Figure                                     tt        ss_cold   ff_hot    Limit
@@ -196,29 +217,54 @@ Buffer settling from wake, us              3.14      3.83      2.61
 Buffer settled before the strobe, us       0.86      0.17      1.39      1 (project)
 ========================================== ========= ========= ========= =============
 
-At the 40 corners of the grid inside the ranges the slowest start-up is 360 us (ss, 1.62 V, 0 C with high R and
-C), against 1022 us before the start-up repair, and the core loop keeps at least 61.7 degrees (``make grid``, core
-extracted, crossing corners record, section 5). The buffer settles with less than the 1 us of margin asked for before the strobe at tt, at
-ss_cold and at 21 of the grid corners (at worst 0.32 us after the strobe), because the ladder and the comparator
-inputs take most of the 4 us. That row is on the pending list.
+The start-up, the loop, the buffer and tc were also run at a grid of 40 corners inside the ranges (tt, ss, ff, sf
+and fs at 1.62 and 1.98 V, 0 and 70 C, with R and C both low or both high; tc at the ten pairs of process and R and
+C). The extremes of that run (``make grid`` on the design of 247e874, core extracted, recorded in the crossing
+corners record, section 5) are given in the following table.
+
+============================================ ================ ====================== =============
+Figure at the 40 grid corners                Worst or range   Worst corner           Limit
+============================================ ================ ====================== =============
+Start-up after either ramp, us               359.6            g_ss_lv_cold_rchigh    1000
+Core loop phase margin, deg                  61.7             g_ss_hv_cold_rclow     at least 45
+Buffer phase margin, deg                     85.6 to 90.0                            at least 45
+Buffer settled before the strobe, us         -0.32            g_ff_lv_hot_rchigh     1 (project)
+vref TC, box over 0 to 70 C, ppm/C           8.72 to 12.56                           120
+vtop TC, box over 0 to 70 C, ppm/C           15.2 to 22.0                            20 (aim)
+vtop line, 1.62 to 1.98 V, mV/V              3.23 to 3.75                            2 (aim)
+============================================ ================ ====================== =============
+
+The buffer settles with less than the 1 us of margin asked for before the strobe at tt, at ss_cold and at 21 of the
+grid corners, because the ladder and the comparator inputs take most of the 4 us. That row is on the pending
+list.
 
 .. image:: plots/startup.png
 
 *vref after a 1 us and a 1 ms supply ramp at tt, startup bench, core extracted.*
 
-8 Linearity and noise (model)
------------------------------
+8 Offsets, linearity and noise
+------------------------------
+
+The offset bench draws two mismatch samples of the bank, with the taps and bias lines from the real chain, and
+searches the threshold of every comparator. The offset sigma of each comparator type in each sample is given in
+the following table.
+
+===================================== =========== =========== =========== =============
+Offset sigma, two samples (offset)    tt          ss_cold     ff_hot      Limit
+===================================== =========== =========== =========== =============
+comp_p, mV                            2.58, 1.90  3.05, 2.33  2.05, 1.46  4
+comp_n, mV                            2.56, 1.73  2.58, 1.73  2.56, 1.73  4
+===================================== =========== =========== =========== =============
 
 The model bench fits the model to block runs made at the same corner and draws 20,000 converters with a fixed
 seed (converter model notes). Its block runs drive every block from the real chain of core, buffer and ladder.
-The fitted parameters and the model's figures of the model bench in the CI run at 247e874 (core and buffer
-extracted, ladder and comparators schematic) are given in the following table.
+The fitted parameters and the model's figures are given in the following table.
 
 ===================================== =========== =========== =========== =============
 Figure                                tt          ss_cold     ff_hot      Limit
 ===================================== =========== =========== =========== =============
 Fine-range DNL yield, 20,000 draws    1           1           1           at least 0.95
-Model vtop against transistors, mV    0.0036      0.0001      0.0001      at most 2
+Model vtop to transistors, mV (2)     0.0036      0.0001      0.0001      at most 2
 Model vtop, mV                        1228.72     1229.17     1226.61
 Buffer offset, mV                     -0.103      -0.456      0.165
 Buffer output resistance, kOhm        18.37       21.46       15.58
@@ -229,6 +275,8 @@ comp_n offset mean and sigma, mV      -0.06, 2.73 -0.06, 2.73 -0.06, 2.73
 Kickback shift, comp_p and comp_n, mV -1, 1       -1, 1       -1, 1
 vtop noise estimate, uV rms           564         533         601
 ===================================== =========== =========== =========== =============
+
+(2) Met as computed, but the comparison cannot fail yet (design review R31, open).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the output noise of the core and the
 buffer from ``.noise`` is integrated from 1 Hz up to the noise bandwidth of the faster preamplifier. Most of it is
@@ -257,22 +305,23 @@ Hold slack, fast corner, ns                 0.102      at least 0
 -------
 
 The areas are given in the following table. bg_core, bg_startup and ref_buf are drawn, and their areas are the
-ones that signoff reports. The control's is the die of its routed block in the flow bench. The ladder and the
-comparators are not drawn, so their areas are estimates: the sum of their device areas in the schematic, times the
-drawn-to-device ratio of bg_core (3.0, resistor arrays) at the low end and of ref_buf (8.9, small devices) at the
-high end. ``make curves`` prints both (doc/plots/curves.py). The total is 173 000 to 355 000 um2.
+ones that signoff reports, which are the bounding boxes of their GDS. The control's is the die of its routed block
+in the flow bench. The ladder and the comparators are not drawn, so their areas are estimates: the sum of their
+device areas in the schematic, times the drawn-to-device ratio of bg_core (3.0, resistor arrays) at the low end and
+of ref_buf (8.9, small devices) at the high end. ``make curves`` prints both (doc/plots/curves.py).
 
-================= ================= ====================================
-Cell              Area, um2         Source
-================= ================= ====================================
-bg_core           68 959            drawn (CELL.area_um2)
-bg_startup        175               drawn (CELL.area_um2)
-ref_buf           7 029             drawn (CELL.area_um2)
-ctrl              4 733             die of the stock flow's routed block
-ladder            8 700 to 25 700   estimate
-comp_p, 8 of them 40 400 to 120 000 estimate
-comp_n, 7 of them 43 400 to 128 700 estimate
-================= ================= ====================================
+================= ================== ====================================
+Cell              Area, um2          Source
+================= ================== ====================================
+bg_core           68 959             drawn (CELL.area_um2)
+bg_startup        175                drawn (CELL.area_um2)
+ref_buf           7 029              drawn (CELL.area_um2)
+ctrl              4 733              die of the stock flow's routed block
+ladder            8 700 to 25 700    estimate
+comp_p, 8 of them 40 400 to 120 000  estimate
+comp_n, 7 of them 43 400 to 128 700  estimate
+Total             173 000 to 355 000 drawn and estimates
+================= ================== ====================================
 
 .. image:: plots/bg_core.png
 

@@ -385,3 +385,87 @@ fault, and the temperature coefficient rises to 89.6 to 90.9 ppm/C, which the
 row core_tc_design would also fail (Bandgap design notes, section 9). All
 three are [[fault]] entries of the cells' configurations, with ``make layout``
 as their build.
+
+8 History of the sign-off runs
+------------------------------
+
+The README and the datasheet give the figures of the last CI run alone. The
+earlier runs, and the figures of the design before the start-up repair of
+247e874, are kept here.
+
+8.1 CI run times
+~~~~~~~~~~~~~~~~
+
+The clean-clone runs of ``.ci/run`` on 8 cores are given in the following
+table. The CPU time is the user and system time of the run's process tree.
+
+===================== ========== ========== ==============================================
+Run                   Wall (min) CPU (min)  Design and verdicts
+===================== ========== ========== ==============================================
+recorded at e9d1c64   29.5       165        drawn core and buffer, before the model and flow
+design of 49f615b     34.8       192        model, its fault and flow added, every
+                                            configuration SIGNOFF PASS
+same, second run      37.6       216        codes mismatch row ahead of the offset rows
+247e874               24.7       123.5      start-up repair, converter SIGNOFF OPEN
+3f58de9               25.0       125.6      same design as 247e874, same verdicts
+===================== ========== ========== ==============================================
+
+In the run of 49f615b's design the converter's three planted faults were
+caught (startup_sense_open, encoder_priority and fine_selector_next_tap,
+which the model's yield saw at 0 at every corner). Both runs of that design
+were over the 30 minutes and about 155 CPU-minutes aimed at. The five codes
+runs took about 90 of the CPU-minutes, and the two mismatch samples started
+only once the locked rows' runs had taken their cores. In the second run the
+codes mismatch row was placed ahead of the offset rows. Every simulation ran
+about a tenth slower and the samples started only 15 s earlier, so the rows
+kept their first order.
+
+In the runs of 247e874 and 3f58de9 the converter's configuration ended
+SIGNOFF OPEN because its one failing row, buffer_strobe_margin, is on the
+pending list. bg_core, bg_startup and ref_buf ended SIGNOFF PASS, and every
+planted fault was caught: the converter's three, bg_core's two (one by LVS
+and one by the row core_vref) and bg_startup's. The figures of the README and
+the datasheet are those of the run at 247e874, since 3f58de9 changed no
+source of the design.
+
+8.2 Extracted against schematic before the start-up repair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows that moved when the core was drawn are set against the bare
+schematics of bg_core, bg_startup and ref_buf in the following table, on the
+design of 49f615b. The extracted figures come from that design's CI run, the
+schematic ones from ``signoff sim signoff/backuprailgauge.toml BENCH --corner
+tt,ss_cold,ff_hot --schematic`` for whole, tc, loop and startup, and from
+the buffer runs of section 5.3. The schematics had lost their wire-load
+estimates, so the difference is the drawn wiring. The asleep current, the TC
+of vref and the wake time did not move.
+
+========================================= ======================== ========================
+Figure (bench)                            Extracted, tt / ss_cold  Schematic, tt / ss_cold
+                                          / ff_hot                 / ff_hot
+========================================= ======================== ========================
+Average current (whole), uA               6.81 / 5.39 / 8.80       7.04 / 5.60 / 9.11
+vref excursion in a conversion, mV        0.88 / 0.69 / 1.17       0.63 / 0.49 / 0.81
+Start-up, 1 us ramp (startup), us         719 / 856 / 605          679 / 814 / 567
+Start-up, 1 ms ramp (startup), us         476 / 680 / 315          433 / 621 / 274
+Core loop phase margin (loop), deg        67.1 / 68.1 / 66.3       68.2 / 69.1 / 67.5
+Buffer phase margin (buffer), deg         86.97 / 86.57 / 88.12    80.88 / 79.57 / 83.27
+Ladder top TC, corner supply (tc), ppm/C  18.0 / 18.8 / 17.0       17.0 / 17.7 / 16.1
+Ladder top line (tc), mV/V                2.27 / 2.36 / 2.36       2.28 / 2.38 / 2.38
+========================================= ======================== ========================
+
+The reference sigma of that CI run was 4.17 mV over 30 samples. The start-up
+repair added a device to the netlist, which changes the mismatch draws. The
+ladder top's line regulation rose above these figures when the start mirror
+of ref_buf became LVT (reference buffer and ladder design notes, section 12).
+
+8.3 Areas
+~~~~~~~~~
+
+Until this section was written the README gave 147, 72 784 and 6 881 um2
+for bg_startup, bg_core and ref_buf. Those came from earlier drawings:
+bg_startup before the start-up repair added its HVT clamp, bg_core with xcv
+at 64 x 64 um (section 4), and ref_buf before the vss bus between vin and fb
+(failure 6.13). The table of section 4 still gives bg_startup's earlier
+147 um2. The areas of the cells as drawn now, which the bounding boxes of
+their GDS give as well, are in the datasheet, section 10.
