@@ -9,15 +9,21 @@ xtail  ptail   vbias   vss     vss  sky130_fd_pr__nfet_01v8      w=2   l=2    ad
 xinv   pre_vin vin     ptail   vss  sky130_fd_pr__nfet_01v8_lvt  w=5   l=2    ad=1.45  as=1.45  pd=10.58 ps=10.58  $ 10 um2, sigma 2.4 mV pair, IC 0.1, gm/ID 25
 xinr   pre_ref vtap    ptail   vss  sky130_fd_pr__nfet_01v8_lvt  w=5   l=2    ad=1.45  as=1.45  pd=10.58 ps=10.58
 
-* Loads in four segments a side, so that the poly capacitance is spread
-xlv1   vdd     lv1     vss          sky130_fd_pr__res_high_po_0p35 l=725   $ 2.9 MOhm a side, 0.43 V at 150 nA, gain 10
+* Loads in three segments a side, so that the poly capacitance is spread
+xlv1   vdd     lv1     vss          sky130_fd_pr__res_high_po_0p35 l=725   $ 2.2 MOhm a side, 0.33 V at 150 nA, gain 8
 xlv2   lv1     lv2     vss          sky130_fd_pr__res_high_po_0p35 l=725
-xlv3   lv2     lv3     vss          sky130_fd_pr__res_high_po_0p35 l=725
-xlv4   lv3     pre_vin vss          sky130_fd_pr__res_high_po_0p35 l=725
+xlv3   lv2     pre_vin vss          sky130_fd_pr__res_high_po_0p35 l=725
 xlr1   vdd     lr1     vss          sky130_fd_pr__res_high_po_0p35 l=725
 xlr2   lr1     lr2     vss          sky130_fd_pr__res_high_po_0p35 l=725
-xlr3   lr2     lr3     vss          sky130_fd_pr__res_high_po_0p35 l=725
-xlr4   lr3     pre_ref vss          sky130_fd_pr__res_high_po_0p35 l=725
+xlr3   lr2     pre_ref vss          sky130_fd_pr__res_high_po_0p35 l=725
+
+* ---- Output clamp ------------------------------------------------------------
+* An input far past its tap steers the whole tail into one load. Unclamped,
+* pre_vin fell onto the tail node and the outputs took 0.2 us a time constant
+* to come back. The anti-parallel pair holds them within 0.3 to 0.5 V of each
+* other, and near balance it conducts at most 5 % of a load's conductance.
+xclv   pre_ref pre_ref pre_vin vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xclr   pre_vin pre_vin pre_ref vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * ---- Clock buffer ------------------------------------------------------------
 * Every logic device here is 0.5 um long. At 0.15 um a comparator leaks about

@@ -17,12 +17,19 @@ xinr2  pre_ref vtap    ptail   vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=2    ad
 xinr3  pre_ref vtap    ptail   vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=2    ad=2.90  as=2.90  pd=20.58 ps=20.58
 
 * Loads in three segments a side, so that the poly capacitance is spread
-xlv1   pre_vin lv1     vss          sky130_fd_pr__res_high_po_0p35 l=725   $ 2.2 MOhm a side, 0.33 V at 150 nA, gain 5.6
-xlv2   lv1     lv2     vss          sky130_fd_pr__res_high_po_0p35 l=725
-xlv3   lv2     vss     vss          sky130_fd_pr__res_high_po_0p35 l=725
-xlr1   pre_ref lr1     vss          sky130_fd_pr__res_high_po_0p35 l=725
-xlr2   lr1     lr2     vss          sky130_fd_pr__res_high_po_0p35 l=725
-xlr3   lr2     vss     vss          sky130_fd_pr__res_high_po_0p35 l=725
+xlv1   pre_vin lv1     vss          sky130_fd_pr__res_high_po_0p35 l=600   $ 1.8 MOhm a side, 0.27 V at 150 nA, gain 5.6
+xlv2   lv1     lv2     vss          sky130_fd_pr__res_high_po_0p35 l=600
+xlv3   lv2     vss     vss          sky130_fd_pr__res_high_po_0p35 l=600
+xlr1   pre_ref lr1     vss          sky130_fd_pr__res_high_po_0p35 l=600
+xlr2   lr1     lr2     vss          sky130_fd_pr__res_high_po_0p35 l=600
+xlr3   lr2     vss     vss          sky130_fd_pr__res_high_po_0p35 l=600
+
+* ---- Output clamp ------------------------------------------------------------
+* An input far past its tap steers the whole tail into one load. The
+* anti-parallel pair holds the outputs within about 0.45 V of each other, so
+* that they recover within a strobe period, and leaks under 0.2 nS near balance.
+xclv   pre_vin pre_vin pre_ref vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xclr   pre_ref pre_ref pre_vin vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ---- Clock inverter ----------------------------------------------------------
 * Every logic device here is 0.5 um long. At 0.15 um a comparator leaks about

@@ -223,7 +223,9 @@ The findings are the following.
   1022 us at every corner with R and C high (bandgap design notes, section 10).
 * The core loop keeps 61.7 to 66.9 degrees of phase margin, least at g_ss_hv_cold_rclow.
 * The buffer's settling leaves less than 1 us before the strobe at 21 of the 40 corners, every corner with R and C
-  high and g_ff_lv_hot_rclow. The least margins are -0.32 us at g_ff_lv_hot_rchigh, -0.14 us at
+  high and g_ff_lv_hot_rclow. The bench of that time judged vtop and tap 19 alone against the last sample of a
+  12 us run, which was itself 0.7 to 0.8 mV low (design review R43), so these figures are wrong both ways.
+  Section 6 gives the wake judged at every tap on the design after the repairs. The least margins are -0.32 us at g_ff_lv_hot_rchigh, -0.14 us at
   g_fs_lv_hot_rchigh, 0.07 us at g_sf_lv_cold_rchigh, 0.17 us at g_ss_lv_cold_rchigh and 0.23 us at
   g_sf_hv_cold_rchigh. The row buffer_strobe_margin is listed in signoff/pending (reference buffer and ladder
   design notes, section 11). The buffer's phase margin stays between 85.6 and 90.0 degrees.
@@ -454,4 +456,195 @@ g_fs_lv_cold_rchigh  vdd=1.8    9.31    16.028       3.2808
 g_fs_lv_cold_rchigh  vdd=1.98   9.3478  15.479       3.2807
 ===================  =========  ======  ===========  ==================
 
+6 Corner grid after the wake and overload repairs
+-------------------------------------------------
 
+The grid was run again by ``make grid`` on the design after the repairs of the wake and the comparators (ref_buf
+with the returned wake charge and the quiet ibias line, the 1.4 MOhm ladder, and both comparator types with clamped
+preamplifier outputs; reference buffer and ladder design notes, sections 14 to 18, and comparator design notes,
+sections 9 and 10). The make target calls ``signoff sim signoff/outside/grid.toml BENCH --corner LIST`` for the
+startup, loop, buffer and latch benches at the 40 corners and for tc at the ten pairs of process and R and C, on
+the 8 cores of the build machine (2026-12-24, 06:07 to 06:28 UTC). bg_core, bg_startup and ref_buf are extracted,
+and the ladder, the comparators and the control as schematics, without mismatch. The buffer bench now judges vtop
+and every selectable tap of both ranges against an operating point of the awake chain (review R43). The startup
+and loop tables of this run are the same, figure for figure, as those of section 5 and are not repeated. The
+tables below are written by ``signoff/outside/table.py build/grid buffer latch tc`` from the logs of this run.
+slowest_range is 0 for the full range and 1 for the fine range, and slowest_tap_number 32 stands for vtop.
+
+The findings are the following.
+
+* The buffer leaves at least 1 us between the settling of every selectable tap and the strobe at every grid corner.
+  The least margins are 1.092 us at g_sf_lv_hot_rchigh (vtop, full range), 1.102 us at g_ff_lv_hot_rchigh (vtop,
+  fine range), 1.165 us at g_ff_lv_cold_rchigh (tap 30, full range), 1.187 us at g_sf_lv_cold_rchigh (tap 18,
+  fine range) and 1.216 us at g_sf_hv_hot_rchigh (vtop, full range). Judged the same way, the design before the
+  repairs (e244348) missed the 1 us margin at 38 of the 40 corners, by up to -10.65 us at g_ff_hv_hot_rchigh
+  (reference buffer and ladder design notes, section 14). vref at the strobe is -0.28 to +0.29 mV from its awake
+  operating point, and the buffer's phase margin is 84.9 to 88.3 degrees.
+* The latch bench decides every case right at every corner (errors_p and errors_n 0). Before the comparator repair
+  it read errors_n = 2 at g_tt, g_ff, g_sf and g_fs with 1.62 V, 70 C and R and C high, and errors_p = 2 at
+  g_fs_lv_hot_rchigh (comparator design notes, section 9). The least overdrive left at a judged strobe is 7.16 mV,
+  at g_fs_hv_hot_rchigh, of the bench's 10 mV, and the slowest decision is comp_p's 27.9 ns at
+  g_ss_lv_cold_rchigh.
+* The reference TC stays between 8.7 and 12.6 ppm/C. The ladder top's TC is 18.6 to 26.7 ppm/C (worst at
+  g_sf_lv_cold_rclow, 1.62 V) and its line regulation 3.8 to 4.4 mV/V, both over their stretch aims of 20 ppm/C and
+  2 mV/V, and both higher than in section 5 because the 1.4 MOhm ladder takes a larger share of the buffer's tail
+  (reference buffer and ladder design notes, section 17). Both rows are listed in signoff/pending.
+
+Single conversions from sleep near the thresholds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This case is the project's own and is run by hand, never by CI, with ``signoff sim signoff/outside/wake.toml
+wake_latch --corner g_ff_lv_hot_rchigh,g_fs_lv_hot_rchigh,g_ss_lv_cold_rchigh -j 3`` (2026-12-24, 06:29 UTC,
+same design and netlists as above). ``benches/wake_latch.sp`` drives a full bank from the chain, starts asleep,
+wakes at 1 us and strobes once 4 us later, as the control does, in each range. Comparators 1, 8, 9 and 15 stand
+on their own inputs 0.2 fine-range LSB (7.65 mV, 0.1 full-range LSB) under their taps as the awake operating
+point gives them, and 7 and 10 as far over theirs, so that each comp_p and comp_n sees the wake's overload the
+wrong way: the taps rise from 0 V past the inputs under them. ``benches/post_wake_latch.py`` reads each judged
+output 0.45 and 0.95 us after the strobe, and the taps 5 ns before it. The corners are the two where the latch
+bench failed before the comparator repair and the one with the slowest decision. The other corners of the grid were
+not run.
+
+==================== ======== ======== ================ ================ =======
+corner               errors_p errors_n overdrive_min_mv tap_error_max_mv step_mv
+==================== ======== ======== ================ ================ =======
+g_ff_lv_hot_rchigh   0        0        7.22             0.45             7.65
+g_fs_lv_hot_rchigh   0        0        7.51             0.16             7.66
+g_ss_lv_cold_rchigh  0        0        7.50             0.16             7.65
+==================== ======== ======== ================ ================ =======
+
+Every judged comparator decided right at its first strobe after the wake. The taps stood within 0.45 mV of their
+awake values at the strobe, so at least 7.2 mV of the 7.65 mV step was left as overdrive.
+
+buffer
+~~~~~~
+
+===================  =========  ================  =========  ================  ==================  =============  ====================  ==============
+corner               condition  phase_margin_deg  settle_us  strobe_margin_us  slowest_tap_number  slowest_range  vref_strobe_error_mv  vtop_offset_mv
+===================  =========  ================  =========  ================  ==================  =============  ====================  ==============
+g_tt_lv_cold_rclow              85.936            2.1235     1.8765            30                  0              -0.16894              -17.917
+g_tt_lv_cold_rchigh             85.988            2.6898     1.3102            30                  0              -0.06506              -17.222
+g_tt_lv_hot_rclow               87.459            2.0806     1.9194            30                  0              -0.10327              -16.39
+g_tt_lv_hot_rchigh              87.474            2.6621     1.3379            30                  0              0.038118              -15.72
+g_tt_hv_cold_rclow              85.901            2.0562     1.9438            30                  0              -0.15925              -16.762
+g_tt_hv_cold_rchigh             85.953            2.553      1.4469            30                  0              -0.055143             -16.038
+g_tt_hv_hot_rclow               87.118            2.0315     1.9685            30                  0              -0.096194             -15.35
+g_tt_hv_hot_rchigh              87.225            2.5463     1.4537            30                  0              0.04515               -14.684
+g_ss_lv_cold_rclow              85.461            2.0306     1.9694            28                  0              -0.23492              -18.161
+g_ss_lv_cold_rchigh             85.495            2.7603     1.2397            21                  1              -0.12812              -17.486
+g_ss_lv_hot_rclow               87.167            1.9568     2.0432            30                  0              -0.21658              -16.569
+g_ss_lv_hot_rchigh              87.158            2.5764     1.4236            18                  1              -0.081154             -15.916
+g_ss_hv_cold_rclow              85.59             1.9616     2.0384            28                  0              -0.22432              -16.962
+g_ss_hv_cold_rchigh             85.551            2.5395     1.4605            18                  1              -0.11788              -16.256
+g_ss_hv_hot_rclow               86.956            1.9054     2.0946            28                  0              -0.2083               -15.514
+g_ss_hv_hot_rchigh              86.988            2.4272     1.5728            18                  1              -0.072914             -14.861
+g_ff_lv_cold_rclow              86.365            2.2335     1.7665            32                  1              -0.094722             -17.698
+g_ff_lv_cold_rchigh             86.466            2.8353     1.1647            30                  0              0.010564              -16.979
+g_ff_lv_hot_rclow               87.716            2.2586     1.7414            31                  1              0.043297              -16.216
+g_ff_lv_hot_rchigh              87.771            2.8981     1.1019            32                  1              0.18589               -15.524
+g_ff_hv_cold_rclow              86.217            2.1749     1.8251            31                  1              -0.085187             -16.577
+g_ff_hv_cold_rchigh             86.354            2.7014     1.2987            30                  0              0.019666              -15.834
+g_ff_hv_hot_rclow               87.277            2.2178     1.7822            30                  1              0.049482              -15.181
+g_ff_hv_hot_rchigh              87.454            2.7839     1.2161            32                  1              0.19206               -14.502
+g_sf_lv_cold_rclow              84.92             2.1673     1.8327            28                  0              -0.049519             -18.072
+g_sf_lv_cold_rchigh             84.995            2.8127     1.1872            18                  1              0.059943              -17.359
+g_sf_lv_hot_rclow               86.647            2.2462     1.7538            30                  0              0.14277               -16.522
+g_sf_lv_hot_rchigh              86.704            2.9083     1.0917            32                  0              0.28417               -15.85
+g_sf_hv_cold_rclow              85.143            2.1042     1.8958            30                  0              -0.037271             -16.778
+g_sf_hv_cold_rchigh             85.132            2.6496     1.3504            18                  1              0.069844              -16.072
+g_sf_hv_hot_rclow               86.495            2.1966     1.8034            32                  1              0.15005               -15.41
+g_sf_hv_hot_rchigh              86.547            2.7841     1.216             32                  0              0.29129               -14.757
+g_fs_lv_cold_rclow              86.876            2.1136     1.8864            30                  0              -0.27426              -17.831
+g_fs_lv_cold_rchigh             86.97             2.6847     1.3153            30                  0              -0.16212              -17.109
+g_fs_lv_hot_rclow               88.251            1.9973     2.0027            32                  1              -0.27675              -16.163
+g_fs_lv_hot_rchigh              88.274            2.5275     1.4725            32                  1              -0.1423               -15.435
+g_fs_hv_cold_rclow              86.695            2.0484     1.9516            30                  1              -0.26312              -16.731
+g_fs_hv_cold_rchigh             86.837            2.556      1.444             30                  0              -0.15153              -15.989
+g_fs_hv_hot_rclow               87.754            1.9567     2.0433            31                  1              -0.26689              -15.129
+g_fs_hv_hot_rchigh              87.931            2.4259     1.5741            32                  0              -0.13328              -14.43
+===================  =========  ================  =========  ================  ==================  =============  ====================  ==============
+
+latch
+~~~~~
+
+===================  =========  ========  ========  =============  =============
+corner               condition  errors_p  errors_n  t_decide_p_ns  t_decide_n_ns
+===================  =========  ========  ========  =============  =============
+g_tt_lv_cold_rclow              0         0         19.578         5.5504
+g_tt_lv_cold_rchigh             0         0         23.656         5.559
+g_tt_lv_hot_rclow               0         0         11.809         5.5474
+g_tt_lv_hot_rchigh              0         0         13.423         5.5599
+g_tt_hv_cold_rclow              0         0         6.3804         3.7452
+g_tt_hv_cold_rchigh             0         0         6.9139         3.7471
+g_tt_hv_hot_rclow               0         0         6.1254         3.9482
+g_tt_hv_hot_rchigh              0         0         6.5729         3.9484
+g_ss_lv_cold_rclow              0         0         22.533         6.2239
+g_ss_lv_cold_rchigh             0         0         27.916         6.2476
+g_ss_lv_hot_rclow               0         0         13.125         6.2198
+g_ss_lv_hot_rchigh              0         0         15.05          6.2232
+g_ss_hv_cold_rclow              0         0         6.9667         4.1205
+g_ss_hv_cold_rchigh             0         0         7.5616         4.1211
+g_ss_hv_hot_rclow               0         0         6.6009         4.3256
+g_ss_hv_hot_rchigh              0         0         7.0821         4.3272
+g_ff_lv_cold_rclow              0         0         16.913         5.0079
+g_ff_lv_cold_rchigh             0         0         20.098         5.0107
+g_ff_lv_hot_rclow               0         0         10.647         5.0317
+g_ff_lv_hot_rchigh              0         0         11.981         5.0376
+g_ff_hv_cold_rclow              0         0         5.9135         3.4543
+g_ff_hv_cold_rchigh             0         0         6.3788         3.4528
+g_ff_hv_hot_rclow               0         0         5.7512         3.6692
+g_ff_hv_hot_rchigh              0         0         6.1383         3.6688
+g_sf_lv_cold_rclow              0         0         20.383         5.7292
+g_sf_lv_cold_rchigh             0         0         25.034         5.7263
+g_sf_lv_hot_rclow               0         0         11.953         5.6264
+g_sf_lv_hot_rchigh              0         0         13.731         5.6283
+g_sf_hv_cold_rclow              0         0         6.4461         3.7573
+g_sf_hv_cold_rchigh             0         0         7.0362         3.758
+g_sf_hv_hot_rclow               0         0         6.1123         3.9283
+g_sf_hv_hot_rchigh              0         0         6.5859         3.9276
+g_fs_lv_cold_rclow              0         0         18.792         5.476
+g_fs_lv_cold_rchigh             0         0         22.211         5.4897
+g_fs_lv_hot_rclow               0         0         11.635         5.5625
+g_fs_lv_hot_rchigh              0         0         13.009         5.5479
+g_fs_hv_cold_rclow              0         0         6.3496         3.7532
+g_fs_hv_cold_rchigh             0         0         6.8425         3.7492
+g_fs_hv_hot_rclow               0         0         6.154          3.9857
+g_fs_hv_hot_rchigh              0         0         6.5426         3.9841
+===================  =========  ========  ========  =============  =============
+
+tc
+~~
+
+===================  =========  ======  ===========  ==================
+corner               condition  tc_ppm  vtop_tc_ppm  vtop_line_mv_per_v
+===================  =========  ======  ===========  ==================
+g_tt_lv_cold_rclow   vdd=1.62   9.7296  22.598       3.992
+g_tt_lv_cold_rclow   vdd=1.8    9.631   22.089       3.992
+g_tt_lv_cold_rclow   vdd=1.98   9.594   21.188       3.992
+g_tt_lv_cold_rchigh  vdd=1.62   8.9191  21.35        4.0898
+g_tt_lv_cold_rchigh  vdd=1.8    8.8208  20.632       4.0895
+g_tt_lv_cold_rchigh  vdd=1.98   8.7808  19.679       4.0898
+g_ss_lv_cold_rclow   vdd=1.62   10.411  24.125       4.1135
+g_ss_lv_cold_rclow   vdd=1.8    10.297  23.441       4.1135
+g_ss_lv_cold_rclow   vdd=1.98   10.259  22.458       4.1135
+g_ss_lv_cold_rchigh  vdd=1.62   9.567   22.89        4.2165
+g_ss_lv_cold_rchigh  vdd=1.8    9.4635  22.02        4.2165
+g_ss_lv_cold_rchigh  vdd=1.98   9.4246  20.983       4.2165
+g_ff_lv_cold_rclow   vdd=1.62   9.0142  21.219       3.8986
+g_ff_lv_cold_rclow   vdd=1.8    8.9245  20.889       3.8986
+g_ff_lv_cold_rclow   vdd=1.98   8.8881  20.069       3.8986
+g_ff_lv_cold_rchigh  vdd=1.62   8.7243  19.992       3.9823
+g_ff_lv_cold_rchigh  vdd=1.8    8.7486  19.426       3.9823
+g_ff_lv_cold_rchigh  vdd=1.98   8.7907  18.553       3.9823
+g_sf_lv_cold_rclow   vdd=1.62   12.561  26.675       4.4245
+g_sf_lv_cold_rclow   vdd=1.8    12.352  25.521       4.4245
+g_sf_lv_cold_rclow   vdd=1.98   12.297  24.437       4.4245
+g_sf_lv_cold_rchigh  vdd=1.62   11.939  25.556       4.4199
+g_sf_lv_cold_rchigh  vdd=1.8    11.74   24.363       4.4199
+g_sf_lv_cold_rchigh  vdd=1.98   11.683  23.23        4.4198
+g_fs_lv_cold_rclow   vdd=1.62   9.3027  21.82        3.815
+g_fs_lv_cold_rclow   vdd=1.8    9.2767  21.682       3.8149
+g_fs_lv_cold_rclow   vdd=1.98   9.3     20.885       3.8149
+g_fs_lv_cold_rchigh  vdd=1.62   9.3136  20.698       3.8901
+g_fs_lv_cold_rchigh  vdd=1.8    9.3098  20.258       3.8901
+g_fs_lv_cold_rchigh  vdd=1.98   9.3478  19.393       3.8901
+===================  =========  ======  ===========  ==================

@@ -26,8 +26,9 @@ its fix and the test or run that now covers it. A case that no run covers yet sa
        behind it, so the leg's drain never moves. A steered dummy diode was not used, because the mirror line
        would then start from 0 V at every wake. The buffer pair was later cut to 4 um2 a side and a 5 pF
        capacitor added on vref, because the pair's own gate charge pulled vref down 210 mV at wake.
-     - whole bench prints ``vref_excursion_mv`` over each conversion (under 1 mV at every corner) and converts
-       twice, 10 us apart, from sleep.
+     - whole bench prints ``vref_excursion_mv`` over each conversion and converts twice from sleep, 13 us
+       apart. The excursion has been above 1 mV at every corner since vref's capacitor was cut to 2.05 pF for
+       the start-up (datasheet, section 6, and R45).
    * - R2
      - In cont a registered strobe stayed high, so the latches never reset and the code froze. range was latched
        only at cycle 0.
@@ -57,7 +58,8 @@ its fix and the test or run that now covers it. A case that no run covers yet sa
      - Blocks conversion
      - Every bench places its centres from the measured vtop.
      - whole bench measures vtop awake in a first run, codes follows the live vtop. The model bench sets the
-       model's vtop against the transistors' (``ladder_top_error_mv``) at every corner.
+       model's vtop against the transistors' (``ladder_top_error_mv``) at every corner, met as computed, but
+       the comparison cannot fail yet (R31, open).
    * - R7
      - An ungated ctrl spends 0.4 to 0.8 uA asleep on its clock.
      - Degrades asleep current
@@ -327,3 +329,164 @@ left open for the rework of the control and the model.
        vtop_line, already unmet) and the current while awake to 12.31 uA at tt. A cascode bias at lower density
        with a standard-Vt mirror gave xmac 0.108 V but settled 0.5 us later, so it was not kept.
      - .op at ss_cold in the Reference buffer and ladder design notes, section 12.
+
+8 Review of the start-up repair and the wake
+============================================
+
+The landed repair of the start-up and the wake was read as netlists, decks and waveforms by two reviewers, one as
+a circuit designer with short runs of their own and one as an integrator taking the macro into a chip. The next
+work (the repairs, the drawn bank, the control and model work and the plan of the assembled macro) was then
+reviewed before hand-over. The findings are given in the following table. R47 to R49, R52 to R54 and R56 are left
+open for the work named in their rows, and R55 is taken into the comparator repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R43
+     - buffer_strobe_margin judged the 1 mV band against the last sample of a 12 us run, while vref was still
+       recovering from the wake, and on tap 19 alone, with the strobe time typed in. It read 4.32 us at
+       g_ff_lv_hot_rchigh where a 60 us run gave 3.18 us, and 3.83 us at ss_cold where tap 22 entered its band
+       only at 4.19 us.
+     - Row judged wrongly both ways
+     - The buffer bench wakes the chain in each range and judges vtop and all fifteen selected taps of each
+       range against an operating point of the awake chain, and takes the strobe's cycle from the control's
+       RTL. It prints the slowest node and range.
+     - buffer bench at every corner (row buffer_strobe_margin); tests/test_post_buffer.py; the grid of 40
+       corners (crossing corners record, section 6; reference buffer and ladder design notes, section 14).
+   * - R44
+     - The margin had two causes. At slow corners with high R and C the 2 MOhm ladder charging about 1.1 pF of
+       comparator inputs set it. At hot corners with high R and C taps 25 and 26 overshot by 1.1 mV 3.5 us
+       after wake and vref's tail pulled them back.
+     - Degrades margin
+     - The ladder is 1.4 MOhm (0.26 uA more while awake). The overshoot came from comp_n's preamplifier
+       in triode under overload, whose input then coupled its slowly recovering output to the tap. The
+       preamplifier clamps of R46 keep it out of triode, and the ibias line, whose kick at wake moved every
+       bias line for a microsecond, is no longer kicked (channel order, a vss shield and xmce). No settle
+       cycle was added and wake is not raised earlier.
+     - buffer bench margin at 40 grid corners, at least 1.09 us (crossing corners record, section 6; design
+       notes, sections 16 to 18); whole bench energy at three corners.
+   * - R45
+     - vref dipped 2.2 to 2.3 mV at wake and recovered with a time constant of about 25 us, so it was 1.0 to
+       1.2 mV low at the strobe. whole's vref_excursion_mv reported the dip, not what the thresholds see.
+     - Degrades margin
+     - The pair's charge is returned rather than absorbed. vcas is parked on the ibias diode stack asleep, so
+       the drawn charge no longer depends on the supply, and an NMOS finger on vin with vout on both sides
+       (xmk) returns it as vtop rises. xcv is unchanged. whole prints vref_strobe_error_mv beside the dip.
+     - buffer bench vref_strobe_error_mv within 0.29 mV of the awake operating point at every CI and grid
+       corner; whole bench at every corner (design notes, section 15).
+   * - R46
+     - At g_ff_lv_hot_rchigh the latch bench read errors_n = 2. Comparator 9 decided 1 for an input 10 mV under
+       tap 18, 0.45 us after the input stepped down from 0.5 V over it. Its preamplifier outputs had collapsed
+       (pre_vin 0.56 V on a 0.55 V tail, pre_ref 1.74 V) and came back with a time constant of about 0.19 us.
+       The same overload comes at every wake, when the taps rise from 0 V past vin.
+     - Wrong code inside the ranges
+     - Both comparator types hold their preamplifier outputs within about 0.45 V of each other with an
+       anti-parallel pair of diode-connected LVT devices (comp_n PMOS 0.42 by 1 um, comp_p NMOS 1 by 1 um), so
+       the input pair stays saturated. comp_n's loads are 2.2 MOhm in three segments (were 2.9 MOhm in four), and
+       comp_p's 1.8 MOhm (were 2.2 MOhm), whose pair had been in triode at its lowest tap at fs, 70 C
+       (errors_p = 2 at g_fs_lv_hot_rchigh). The ports are unchanged and no equaliser was added (R55).
+     - latch bench, errors_p and errors_n 0 at all 40 grid corners, decisions within 27.9 ns, and single
+       conversions from sleep 0.2 fine-range LSB from a comp_p and a comp_n threshold at the worst latch corners,
+       no error (crossing corners record, section 6); offset sigma 2.1 to 3.7 mV and kickback -0.25 and 0.5 to
+       0.75 mV at those corners (comparator design notes, section 11); latch, offset and kick benches at every CI
+       corner.
+   * - R47
+     - ``cont`` takes effect only when it is high at an ``en`` edge or early in a single conversion. Raised
+       while asleep, or from cycle 3 of a single conversion on, it is ignored and valid stays high over the old
+       code, so a controller that raises cont to follow the rail reads a stale code as live. The datasheet
+       says that cont holds the converter awake and registers a code at every edge.
+     - Silent stale code
+     - Open, for the issue on the control. cont rising at any time is to start or continue continuous
+       conversion, leaving cont is to end it after a stated number of codes, and the datasheet is to give both.
+     - Open. A logic bench sweep of cont against every cycle, asleep included, is to cover it.
+   * - R48
+     - In cont the binary code is rewritten at every clock edge while valid and busy stay high, and all four
+       bits can change at once, so a controller on its own clock can read 0 or 15 during a change. No digital
+       pin has a stated timing, range and cont are sampled unsynchronised at cycle 0 without a word on it, and
+       en held high through the release of reset starts a conversion.
+     - Silent wrong code
+     - Open, for the issue on the control: a code that an asynchronous reader can sample safely in cont, or a
+       handshake, the timing of every digital pin from the flow's STA in the datasheet, and no conversion from
+       en held through reset.
+     - Open. The logic bench and the flow's STA report are to cover it.
+   * - R49
+     - The datasheet gives no electrical characteristics over the ranges (minimum, typical and maximum with
+       their conditions), no untrimmed threshold accuracy, no vin range or input capacitance, no peak current
+       while awake, no area of the whole macro and no list of views.
+     - Blocks use
+     - Open, for the model and datasheet issue: a characteristics table from the grid runs and the model, each
+       figure naming its run.
+     - Open. The datasheet.
+   * - R50
+     - Figures disagreed between documents. The README gave other areas for the three drawn cells than the
+       datasheet and the GDS, the pending list another ladder-top line regulation than the datasheet, R1 a vref
+       excursion under 1 mV at every corner where the CI run read more at each, and the model agreement stood
+       as met although R31 says that it cannot fail.
+     - Misleads
+     - Each figure stands once, in the datasheet's tables, from the last CI run named in its introduction,
+       or from the run that its table names. The README holds one table of the sign-off rows from the same run,
+       and the pending list and the notes refer to the datasheet. The areas are those of the GDS, R1 is
+       reworded, and the model agreement is shown as met as computed but unable to fail yet. Earlier runs and
+       designs are kept in the layout notes, section 8.
+     - Reading at each review. The areas were checked against the bounding boxes of the drawn cells' GDS.
+   * - R51
+     - ``make test`` failed on a fresh machine, which has no pytest, because CI installed it from Debian and
+       put the system Python first on PATH for the post scripts. It is the whole sign-off, about 25 minutes on
+       8 cores, and there was no shorter target for daily work. The README carried the history of earlier runs
+       and designs.
+     - Blocks a newcomer
+     - ``make`` makes a venv from the system Python, installs pytest and gdstk into it, and numpy where the
+       system has none, and puts it first on PATH for the unit tests, post scripts and command benches. CI runs
+       ``make test`` alone and installs only what Debian must provide where it is missing. ``make quick`` runs
+       the unit tests and the buffer bench at tt. The history moved to the layout notes, section 8.
+     - A fresh clone with an empty HOME: ``make unit`` and ``make demo``. CI.
+   * - R52
+     - The routed control's clock tree balances latency across the three clock gates with ten delay buffers.
+       With the tree's own, seventeen clkbuf_8 cells sit on the free-running clock and toggle asleep, about
+       0.084 pJ each a cycle, which adds about 1 uA asleep. The asleep rows simulate the synthesised netlist,
+       which has no tree, so the delivered view would miss the 0.8 uA stretch row unseen. The whole bench at tt
+       on the routed netlist of e244348 read 1.066 uA asleep.
+     - Silent miss of the main figure on the delivered view
+     - Open, for the issue on the control: no latency balancing across the gates, hold repaired on the data
+       paths, and the converter's benches on the routed control.
+     - Open. whole's asleep current on the routed netlist, and the macro's asleep row.
+   * - R53
+     - LVS of a macro against the top-level netlist cannot pass, because that netlist holds nine ideal
+       wire-load capacitors and defines neither the leaf cells nor the control.
+     - Blocks the macro
+     - Open, for the drawing and macro work: the top level holds devices and instances only, the wire-load
+       estimates move into a load subcircuit that the models configuration's decks include, and the macro's
+       schematic is a list of files.
+     - Open. The macro's LVS.
+   * - R54
+     - The macro cannot be assembled as planned. The flow writes no final GDS and runs only as a bench, the
+       control's pins lie on all four sides, and no single row can place every comparator under both of its
+       taps, because tap 18 feeds comparator 9 in the full range and comparator 2 in the fine range.
+     - Blocks the macro
+     - Open, for the drawing and macro work: ``make`` runs the flow to its final GDS and DEF, the flow places
+       the bank's pins on one edge in bank order and the assembly reads their positions from the DEF, and the
+       ladder cell presents r1 to r15 in comparator order.
+     - Open. ``make`` from a clean clone, and the macro's DRC and LVS.
+   * - R55
+     - Equalising the preamplifier outputs while the clock is low cannot mend R46. The strobe is the
+       comparators' only clock, so the equaliser would release at the decision edge. Against the
+       preamplifier's time constant of about 0.19 us and 5 to 27 ns of decision time, the gain would fall from
+       5.6 to about 0.3, so the StrongARM's offset would reach the input as 10 to 27 mV and break the offset
+       rows and the DNL yield.
+     - Would break locked rows
+     - Taken into the comparator repair of R46, which clamps the outputs' swing instead and adds no clock phase.
+     - The offset benches of R46 at the grid's worst latch corners and at every CI corner.
+   * - R56
+     - The drafts' CI shares added up to 200 CPU-minutes, about 112 to 115 minutes on 2 cores with the idle
+       tails of running no more simulations than cores, against the 120-minute limit. A control simulated in
+       every buffer run would alone add about 9 minutes.
+     - Would block CI on 2 cores
+     - Open, for the drawing and macro work: one budget in the plan with a share for each piece, the macro's
+       rows at two corners, and the strobe's cycle read from the RTL by the buffer bench.
+     - Open. Wall and CPU minutes of a measured two-core run in the closing notes of the drawing and the macro.

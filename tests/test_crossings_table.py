@@ -41,3 +41,10 @@ def test_a_sampled_bench_shows_the_range_over_its_samples():
            "offset x_sf_cold: offset_p_sigma_mv=0\n"
     assert table.parse(text, "offset") == [("x_sf_cold", "mismatch", {"offset_p_sigma_mv": "2.4..3.1",
                                                                       "offset_p_draws": "16"})]
+
+
+def test_the_wake_case_shows_its_decisions_and_overdrive():
+    text = "wake_latch g_ff_lv_hot_rchigh: errors_p=0, errors_n=0, wake_errors=0, overdrive_min_mv=5.9, " \
+           "tap_error_max_mv=1.6, step_mv=7.5, step_lsb=0.2, vtop_full_mv=1204\n"
+    shown = table.table(table.parse(text, "wake_latch"), "wake_latch")
+    assert "g_ff_lv_hot_rchigh" in shown and "5.9" in shown and "step_lsb" not in shown

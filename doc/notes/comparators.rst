@@ -211,3 +211,96 @@ At the first pause of each transient, after an operating point that needed gmin 
 ``doAnalyses: Too many iterations without convergence`` where it prints ``pause requested`` at every later
 pause. The transient resumes from that point, and the taps, decisions and searches after it agree with those
 after the other pauses.
+
+9 Recovery from an overload
+---------------------------
+
+At the grid corner g_ff_lv_hot_rchigh (ff, 1.62 V, 70 C, R and C high) the latch testbench read errors_n = 2
+(``signoff sim signoff/outside/grid.toml latch --corner g_ff_lv_hot_rchigh``, design e244348, bg_core, bg_startup
+and ref_buf extracted, review R46). Comparator 9 decided 1 for an input 10 mV under tap 18, at the strobe 0.45 us
+after that input had stepped down from 0.5 V over the tap. The same run at the other corners with 1.62 V, 70 C and
+R and C high read errors_n = 2 at g_tt, g_sf and g_fs, and errors_p = 2 at g_fs_lv_hot_rchigh (note 10).
+
+An input far past its tap steers the whole tail current into one load. In comp_n the 2.9 MOhm load dropped
+pre_vin onto the tail node (0.54 V on a 0.54 V tail), the pair left saturation and pre_ref sat at the supply, so
+that the outputs stood 1.07 V apart. They came back through the loads with a time constant of about 0.2 us, set
+mostly by the capacitance of the loads' own poly. The input's step also pulls the tap down through the pair's
+gate capacitance, by 17 mV at g_ff_lv_hot_rchigh and 30 mV at g_fs_lv_hot_rchigh, and the tap came back past the
+input only 0.1 to 0.2 us ahead of the strobe, which left 2.5 to 3.1 mV of overdrive. At the strobe the outputs
+still stood 92 mV the wrong way at g_ff_lv_hot_rchigh. comp_p was at the edge in the same way, with its outputs
+0 to 9 mV the right way at the judged strobes of tap 24, where about 65 mV was due. These internal figures come
+from scratch transients of the testbench's deck with the preamplifier outputs saved.
+
+An equaliser of the outputs while the clock is low cannot be used (review R55). The strobe is the comparators'
+only clock, so it would release at the decision edge, and against 0.2 us the preamplifier would have no gain left
+in the 5 to 28 ns of a decision. The overload is limited at its cause instead, in both types.
+
+* An anti-parallel pair of diode-connected transistors across pre_vin and pre_ref holds the outputs' difference
+  near one threshold, so that the pair stays saturated and the common mode stays where the loads put it. comp_n
+  takes pfet_01v8_lvt 0.42 um by 1 um with the bodies at vdd, and comp_p nfet_01v8_lvt 1 um by 1 um with the
+  bodies at vss. With an input 0.5 V past its tap at tt the outputs now stand 0.46 V (comp_n) and 0.43 V
+  (comp_p) apart, against 0.88 to 0.94 V and 0.53 to 0.71 V before.
+* comp_n's loads were cut from four segments to three a side (2.9 to 2.2 MOhm), because the poly dominates the
+  output node and its time constant falls with the square of the length. At tt the preamplifier gain falls from
+  10.2 and 10.9 to 7.9 and 8.4 (taps 18 and 31).
+
+Near balance the clamp must not load the outputs. Its small-signal conductance at ff, 70 C is 1.8 nS in comp_n
+with the outputs 0.45 V under the supply and 4.5 nS at 0.3 V under, against about 380 nS for one load (1.2 %
+at most), and under 0.1 nS in comp_p. The PMOS pair of comp_n leaks most at fs, 70 C, 8.6 to 20 nS, which lowers
+that preamplifier's gain by 4 to 6 %. Those figures come from DC runs of the clamp alone and of the preamplifier
+alone on the bias lines of the latch testbench. At balance each clamp device has no voltage across it, so its
+own mismatch adds no offset.
+
+In scratch transients at g_fs_lv_hot_rchigh, the worst of the failing corners, the clamp with the four-segment
+loads left the outputs 8 mV the right way at the failing strobe, and with three segments 22 mV, where 70 and 55 mV
+were due. The three-segment loads were kept for that margin.
+
+10 comp_p without gain at the lowest tap, hot with fast PMOS
+------------------------------------------------------------
+
+At g_fs_lv_hot_rchigh the latch testbench also read errors_p = 2 (``signoff sim signoff/outside/grid.toml latch
+--corner g_fs_lv_hot_rchigh``, design e244348). Comparator 1 decided 0 for an input 10 mV over tap 2 (77 mV), at
+the strobe 0.45 us after a step from 0.5 V under the tap, and decided right one strobe later. Its preamplifier had
+almost no gain there. The tail gives about 400 nA at the lowest tap, where it has the most drain voltage, and the
+2.2 MOhm loads measure 2.5 MOhm with R high at 70 C, so the outputs sat at 0.41 V while the pair's common source
+was at 0.46 V. The pair was in triode, with a DC gain of 1.9 against 6.7 at tt. Note 4 met the same limit at
+ff_hot, and fs at 70 C, with the lowest PMOS threshold of the grid, is worse.
+
+The load segments were shortened from 725 to 600 um (2.2 to 1.8 MOhm a side). On the bias of the
+latch testbench at each of the 40 grid corners, the DC gain of comp_p's preamplifier at tap 2 now lies between
+4.5 and 6.6 (before 1.9 to 7.8) and at tap 24 between 4.7 and 6.5 (before 5.6 to 7.7). At tt it is 5.7 and 5.6
+at taps 2 and 24, against 6.7 and 6.6. The StrongARM's share of the input offset grows in proportion, from about
+1.1 to 1.4 mV. A shorter load would lower the gain at the high taps at ss and 0 C, where the outputs' common mode
+is lowest, and a longer one brings back the triode at tap 2.
+
+11 The repaired comparators at the grid's worst corners
+-------------------------------------------------------
+
+With the clamps of note 9 and the loads of notes 9 and 10, and with the ref_buf, ladder and bias repairs of the
+reference buffer and ladder design notes (sections 15 to 18), the latch bench decided every case right at all 40
+grid corners (``make grid``, 2026-12-24, crossing corners record, section 6). The slowest decision was comp_p's
+27.9 ns at g_ss_lv_cold_rchigh, and comp_n's at most 6.2 ns. The least overdrive left at a judged strobe was
+7.2 mV of the bench's 10 mV, at g_fs_hv_hot_rchigh, against 2.5 to 3.1 mV at the failing strobes before.
+
+The offset and kick benches were run at the two corners that failed before and at the corner of the slowest
+decision, with ``signoff sim signoff/outside/grid.toml offset --corner
+g_ff_lv_hot_rchigh,g_fs_lv_hot_rchigh,g_ss_lv_cold_rchigh --samples 2`` and the same for kick without samples
+(schematic comparators and ladder, extracted core and ref_buf). The figures are given in the following table.
+
+=================== =================== =================== =========== ===========
+Corner              comp_p offset       comp_n offset       comp_p      comp_n
+                    sigma, mV (two      sigma, mV (two      kickback,   kickback,
+                    samples)            samples)            mV          mV
+=================== =================== =================== =========== ===========
+g_ff_lv_hot_rchigh  2.13 to 2.97        2.55 to 2.79        -0.25       0.75
+g_fs_lv_hot_rchigh  2.16 to 2.97        2.55 to 2.79        -0.25       0.50
+g_ss_lv_cold_rchigh 2.19 to 3.65        2.68 to 2.85        -0.25       0.50
+=================== =================== =================== =========== ===========
+
+Every sigma is under the 4 mV limit. The kickback figures are those of the crossing corners before the repair
+(-0.25 and 0.75 mV), to the bench's 0.25 mV step. The figures at the three CI corners are in the datasheet.
+
+A case of the project's own converts once from sleep in each range with inputs 0.2 fine-range LSB from four comp_p
+and comp_n taps, so that each judged comparator starts in the wake's overload the wrong way (``signoff sim
+signoff/outside/wake.toml wake_latch``, run by hand at the three corners above). Every judged comparator decided
+right at its first strobe (crossing corners record, section 6).

@@ -20,6 +20,7 @@ SHOWN = {
     "offset":  ["offset_p_sigma_mv", "offset_n_sigma_mv"],
     "kick":    ["kick_p_mv", "kick_n_mv"],
     "codes":   ["code_errors"],
+    "wake_latch": ["errors_p", "errors_n", "overdrive_min_mv", "tap_error_max_mv", "step_mv"],
 }
 
 # benches run with mismatch samples, shown as the range over the samples
