@@ -495,8 +495,8 @@ Grid, 40 corners    -0.28 to +0.29  2.0 to 5.7      1.09 to 2.09
 The figures at tt, ss_cold and ff_hot come from ``signoff sim
 signoff/backuprailgauge.toml buffer --corner tt,ss_cold,ff_hot``
 (2026-12-24T05:07Z) and the grid's from ``signoff sim signoff/outside/grid.toml
-buffer`` at its 40 corners (2026-12-24T05:09Z, crossing corners record,
-section 6). The dip is now larger, because the finger returns the charge only
+buffer`` at its 40 corners (``make grid``, 2026-12-24T06:07Z to 06:28Z,
+crossing corners record, section 6). The dip is now larger, because the finger returns the charge only
 as vtop rises, about a microsecond after the pair has taken it. It has passed
 by the strobe. In the whole bench vref at the strobe is -0.13 to +0.30 mV
 from its value at en (``signoff sim signoff/backuprailgauge.toml whole
@@ -561,7 +561,10 @@ same run gave 2.52 us (2.87 us with 1.6 MOhm). The choice costs the following.
   2026-12-24T05:16Z), over the project's 20 ppm/C stretch aim, which is now
   listed as unmet. Its line regulation rose from 3.25, 3.54 and 3.18 to 3.80,
   4.22 and 3.62 mV/V. The reference's own TC (9.1 to 9.6 ppm/C) is unchanged,
-  and 22.9 ppm/C is 2 mV over 0 to 70 C, 0.05 fine-range LSB.
+  and 22.9 ppm/C is 2 mV over 0 to 70 C, 0.05 fine-range LSB. Over the grid's
+  ten process and R and C pairs the ladder top's TC is 18.6 to 26.7 ppm/C,
+  worst at sf, 1.62 V, R and C low, where it was 22.0 ppm/C with the 2 MOhm
+  ladder (crossing corners record, sections 5 and 6).
 
 18 Tap overshoot at ff, 1.62 V, 70 C, high R and C
 ==================================================

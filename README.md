@@ -116,7 +116,7 @@ A one-cell configuration extracts only the cells it lists, and the other drawn c
 without wiring capacitance. signoff/bg_startup.toml lists bg_core too, so that its start-up row runs with both
 extracted, and adds the corner fs, 1.62 V, 70 C with R and C high. `signoff/outside/` holds four configurations
 that CI does not read: the crossing corners, the grid of 40 corners inside the ranges, single conversions from
-sleep with inputs a fraction of an LSB from the thresholds (these three recorded in doc/crossings.rst) and the
+sleep with inputs a fraction of an LSB from the thresholds (these three recorded in the crossing corners record) and the
 drift terms of the ladder top on the schematic.
 
 ## 4 Tools
