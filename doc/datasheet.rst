@@ -14,7 +14,7 @@ half in 16 codes of half the size. The rail reaches the input through the harves
 The supply is 1.62 to 1.98 V and the temperature 0 to 70 C. There is no trim.
 
 Unless a table names another run, every figure below comes from the clean-clone CI run of the current design
-(``bash .ci/run`` at 247e874) with the core extracted. "Core extracted" means that bg_core, bg_startup and ref_buf
+(``bash .ci/run`` at 26a03b0) with the core extracted. "Core extracted" means that bg_core, bg_startup and ref_buf
 were simulated as extracted from their drawn layout, and the ladder, the comparators and the control's gate
 netlist as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff,
 1.98 V, 70 C, low R and C). Earlier runs and designs are recorded in the layout notes (section 8), not here.
@@ -77,24 +77,24 @@ at tt. The measured thresholds differ from these by each comparator's offset and
 ====== ============ ============ ============ ============
 Code   Full, x vtop Full, mV     Fine, x vtop Fine, mV
 ====== ============ ============ ============ ============
-1      1/16         76.7         17/32        652.1
-2      2/16         153.4        18/32        690.5
-3      3/16         230.2        19/32        728.8
-4      4/16         306.9        20/32        767.2
-5      5/16         383.6        21/32        805.5
-6      6/16         460.3        22/32        843.9
-7      7/16         537.0        23/32        882.3
-8      8/16         613.8        24/32        920.6
-9      9/16         690.5        25/32        959.0
-10     10/16        767.2        26/32        997.3
-11     11/16        843.9        27/32        1035.7
-12     12/16        920.6        28/32        1074.1
-13     13/16        997.3        29/32        1112.4
-14     14/16        1074.1       30/32        1150.8
-15     15/16        1150.8       31/32        1189.1
+1      1/16         76.5         17/32        650.2
+2      2/16         153.0        18/32        688.5
+3      3/16         229.5        19/32        726.7
+4      4/16         306.0        20/32        765.0
+5      5/16         382.5        21/32        803.2
+6      6/16         459.0        22/32        841.5
+7      7/16         535.5        23/32        879.7
+8      8/16         612.0        24/32        918.0
+9      9/16         688.5        25/32        956.2
+10     10/16        765.0        26/32        994.5
+11     11/16        841.5        27/32        1032.7
+12     12/16        918.0        28/32        1071.0
+13     13/16        994.5        29/32        1109.2
+14     14/16        1071.0       30/32        1147.5
+15     15/16        1147.5       31/32        1185.7
 ====== ============ ============ ============ ============
 
-The full-range LSB is vtop/16 (76.7 mV at tt) and the fine-range LSB vtop/32 (38.4 mV).
+The full-range LSB is vtop/16 (76.5 mV at tt) and the fine-range LSB vtop/32 (38.3 mV).
 
 The whole bench converts twice from sleep, at a code centre of each range. The codes bench holds the converter in
 ``cont`` and steps vin through the 16 centres of each range, to 1.2 vtop and to 0 V. The wrong codes they read are
@@ -157,10 +157,10 @@ the same window as the average, times vdd, less the asleep current over that tim
 Current                           tt        ss_cold   ff_hot    Limit
 ================================= ========= ========= ========= ==============
 Asleep, bandgap running (uA)      0.308     0.260     0.407     1.5 (0.8)
-Averaged, en to sleep (uA)        7.36      5.67      9.88      10 (tt)
-Awake, wake high (uA)             12.31     9.75      16.32
-One conversion, above asleep (pJ) 111.1     79.5      161.3
-Window of the average (us)        8.76
+Averaged, en to sleep (uA)        7.70      5.70      10.30     10 (tt)
+Awake, wake high (uA)             12.69     9.75      16.92
+One conversion, above asleep (pJ) 114.0     79.1      166.5
+Window of the average (us)        8.56
 ================================= ========= ========= ========= ==============
 
 .. image:: plots/supply_current.png
@@ -178,22 +178,26 @@ given in the following table.
 Figure                                                      tt        ss_cold   ff_hot    Limit
 =========================================================== ========= ========= ========= =========
 vref (tc bench, corner supply), mV                          1240.2    1241.6    1237.3
-vtop (codes bench), mV                                      1227.5
+vtop (tc bench, corner supply), mV                          1224.0    1224.1    1222.1
 vref TC, box over 0 to 70 C, worst supply (tc), ppm/C       9.22      9.57      9.01      120
-vtop TC, box over 0 to 70 C, worst supply (tc), ppm/C       17.6      18.5      17.0      20 (aim)
+vtop TC, box over 0 to 70 C, worst supply (tc), ppm/C       21.9      22.9      21.2      20 (aim)
 vref line, 1.62 to 1.98 V (vref), mV/V                      0.77                          1 (aim)
-vtop line, 1.62 to 1.98 V (tc), mV/V                        3.25      3.54      3.18      2 (aim)
+vtop line, 1.62 to 1.98 V (tc), mV/V                        3.80      4.22      3.62      2 (aim)
 vref sigma, 30 mismatch samples (vref), mV                  3.50                          10
-vref excursion during a conversion (whole), mV              2.82      2.18      3.59      1 (aim)
+vref excursion during a conversion (whole), mV              3.44      2.31      5.10      1 (aim)
+vref at the strobe from its value at en (whole), mV         +0.12     -0.13     +0.30     0.3 (aim)
 vtop spread, 5 mismatch samples (codes), mV (1)             1222.7 to 1235.8
 =========================================================== ========= ========= ========= =========
 
 (1) From ``make codes5`` recorded at e544d96, before the start-up repair, and not rerun since.
 
-The ladder top's line regulation misses its aim of 2 mV/V at every corner, as the reference buffer and ladder
-design notes (sections 10 and 12) record. It rose when the start mirror of the buffer became LVT. The reference
-sigma is an estimate from 30 samples. vref's excursion during a conversion is above the 1 mV aimed at, because its
-capacitor was cut to 2.05 pF for the start-up, and its recovery before the strobe is open (design review R45).
+The ladder top's TC and line regulation miss their aims at every corner, as the reference buffer and ladder design
+notes (sections 10, 12 and 17) record. Both rose when the start mirror of the buffer became LVT and again when the
+ladder was cut to 1.4 MOhm for the wake, which gives the ladder a larger share of the buffer's tail. The reference
+sigma is an estimate from 30 samples. vref dips by the excursion given above about a microsecond after wake,
+because the buffer's input pair takes its charge before the returning device gives it back, and it is back within
+0.30 mV of its value at en by the strobe. The excursion is above the 1 mV once aimed at, because vref's capacitor
+was cut to 2.05 pF for the start-up.
 
 .. image:: plots/reference_drift.png
 
@@ -212,31 +216,37 @@ Figure                                     tt        ss_cold   ff_hot    Limit
 Start-up after a 1 us ramp, us             288       360       316       1000
 Start-up after a 1 ms ramp, us             77        199       63        1000
 Core loop phase margin, deg                64.3      65.5      63.1      at least 45
-Buffer phase margin, deg                   87.10     86.45     87.71     at least 45
-Buffer settling from wake, us              3.14      3.83      2.61
-Buffer settled before the strobe, us       0.86      0.17      1.39      1 (project)
+Buffer phase margin, deg                   86.47     85.50     87.28     at least 45
+Buffer settling from wake, us (1)          2.34      2.76      2.22
+Buffer settled before the strobe, us       1.66      1.24      1.78      1 (project)
 ========================================== ========= ========= ========= =============
 
-The start-up, the loop, the buffer and tc were also run at a grid of 40 corners inside the ranges (tt, ss, ff, sf
-and fs at 1.62 and 1.98 V, 0 and 70 C, with R and C both low or both high; tc at the ten pairs of process and R and
-C). The extremes of that run (``make grid`` on the design of 247e874, core extracted, recorded in the crossing
-corners record, section 5) are given in the following table.
+(1) vtop and every tap that a comparator can select, in both ranges, within 1 mV of the awake operating point of
+the same chain. The slowest was tap 30 of the full range at tt and ff_hot and tap 21 of the fine range at ss_cold.
+
+The start-up, the loop, the buffer, the latch bench and tc were also run at a grid of 40 corners inside the ranges
+(tt, ss, ff, sf and fs at 1.62 and 1.98 V, 0 and 70 C, with R and C both low or both high; tc at the ten pairs of
+process and R and C). The extremes of that run (``make grid`` on the design of this datasheet, 2026-12-24, core
+extracted, recorded in the crossing corners record, section 6) are given in the following table.
 
 ============================================ ================ ====================== =============
 Figure at the 40 grid corners                Worst or range   Worst corner           Limit
 ============================================ ================ ====================== =============
 Start-up after either ramp, us               359.6            g_ss_lv_cold_rchigh    1000
 Core loop phase margin, deg                  61.7             g_ss_hv_cold_rclow     at least 45
-Buffer phase margin, deg                     85.6 to 90.0                            at least 45
-Buffer settled before the strobe, us         -0.32            g_ff_lv_hot_rchigh     1 (project)
+Buffer phase margin, deg                     84.9 to 88.3                            at least 45
+Buffer settled before the strobe, us         1.09             g_sf_lv_hot_rchigh     1 (project)
+vref at the strobe from its awake value, mV  -0.28 to +0.29                          0.3 (aim)
+Wrong or unresolved decisions (latch)        0                                       0
+Slowest decision (latch), ns                 27.9             g_ss_lv_cold_rchigh
 vref TC, box over 0 to 70 C, ppm/C           8.72 to 12.56                           120
-vtop TC, box over 0 to 70 C, ppm/C           15.2 to 22.0                            20 (aim)
-vtop line, 1.62 to 1.98 V, mV/V              3.23 to 3.75                            2 (aim)
+vtop TC, box over 0 to 70 C, ppm/C           18.6 to 26.7     g_sf_lv_cold_rclow     20 (aim)
+vtop line, 1.62 to 1.98 V, mV/V              3.81 to 4.42     g_sf_lv_cold_rclow     2 (aim)
 ============================================ ================ ====================== =============
 
-The buffer settles with less than the 1 us of margin asked for before the strobe at tt, at ss_cold and at 21 of the
-grid corners, because the ladder and the comparator inputs take most of the 4 us. That row is on the pending
-list.
+Every selectable tap of both ranges, and vtop, settles within 1 mV of its awake value at least 1 us before the
+strobe at every grid corner, judged against an operating point of the awake chain. The ladder top's TC and line
+regulation miss their aims; both rows are on the pending list.
 
 .. image:: plots/startup.png
 
@@ -252,8 +262,8 @@ the following table.
 ===================================== =========== =========== =========== =============
 Offset sigma, two samples (offset)    tt          ss_cold     ff_hot      Limit
 ===================================== =========== =========== =========== =============
-comp_p, mV                            2.58, 1.90  3.05, 2.33  2.05, 1.46  4
-comp_n, mV                            2.56, 1.73  2.58, 1.73  2.56, 1.73  4
+comp_p, mV                            2.98, 2.16  3.65, 2.19  2.48, 2.03  4
+comp_n, mV                            2.85, 2.85  2.85, 2.68  2.76, 2.94  4
 ===================================== =========== =========== =========== =============
 
 The model bench fits the model to block runs made at the same corner and draws 20,000 converters with a fixed
@@ -263,17 +273,17 @@ The fitted parameters and the model's figures are given in the following table.
 ===================================== =========== =========== =========== =============
 Figure                                tt          ss_cold     ff_hot      Limit
 ===================================== =========== =========== =========== =============
-Fine-range DNL yield, 20,000 draws    1           1           1           at least 0.95
+Fine-range DNL yield, 20,000 draws    0.9990      0.9986      0.9990      at least 0.95
 Model vtop to transistors, mV (2)     0.0036      0.0001      0.0001      at most 2
-Model vtop, mV                        1228.72     1229.17     1226.61
+Model vtop, mV                        1223.95     1224.11     1222.08
 Buffer offset, mV                     -0.103      -0.456      0.165
-Buffer output resistance, kOhm        18.37       21.46       15.58
-Ladder resistance, kOhm               1991.2      2202.7      1766.2
-Segment sigma, %                      0.215       0.215       0.215
-comp_p offset mean and sigma, mV      1.19, 2.12  1.44, 2.52  0.94, 1.90
-comp_n offset mean and sigma, mV      -0.06, 2.73 -0.06, 2.73 -0.06, 2.73
+Buffer output resistance, kOhm        18.46       21.60       15.63
+Ladder resistance, kOhm               1403.4      1552.5      1244.8
+Segment sigma, %                      0.259       0.259       0.259
+comp_p offset mean and sigma, mV      -0.69, 2.56 -0.88, 3.36 -0.50, 1.79
+comp_n offset mean and sigma, mV      0.06, 3.63  0.13, 3.50  -0.06, 3.63
 Kickback shift, comp_p and comp_n, mV -1, 1       -1, 1       -1, 1
-vtop noise estimate, uV rms           564         533         601
+vtop noise estimate, uV rms           578         544         620
 ===================================== =========== =========== =========== =============
 
 (2) Met as computed, but the comparison cannot fail yet (design review R31, open).
@@ -308,19 +318,19 @@ The areas are given in the following table. bg_core, bg_startup and ref_buf are 
 ones that signoff reports, which are the bounding boxes of their GDS. The control's is the die of its routed block
 in the flow bench. The ladder and the comparators are not drawn, so their areas are estimates: the sum of their
 device areas in the schematic, times the drawn-to-device ratio of bg_core (3.0, resistor arrays) at the low end and
-of ref_buf (8.9, small devices) at the high end. ``make curves`` prints both (doc/plots/curves.py).
+of ref_buf (9.4, small devices) at the high end. ``make curves`` prints both (doc/plots/curves.py).
 
 ================= ================== ====================================
 Cell              Area, um2          Source
 ================= ================== ====================================
 bg_core           68 959             drawn (CELL.area_um2)
 bg_startup        175                drawn (CELL.area_um2)
-ref_buf           7 029              drawn (CELL.area_um2)
+ref_buf           7 478              drawn (CELL.area_um2)
 ctrl              4 733              die of the stock flow's routed block
-ladder            8 700 to 25 700    estimate
-comp_p, 8 of them 40 400 to 120 000  estimate
-comp_n, 7 of them 43 400 to 128 700  estimate
-Total             173 000 to 355 000 drawn and estimates
+ladder            6 100 to 19 200    estimate
+comp_p, 8 of them 34 200 to 107 700  estimate
+comp_n, 7 of them 32 800 to 103 300  estimate
+Total             154 000 to 312 000 drawn and estimates
 ================= ================== ====================================
 
 .. image:: plots/bg_core.png

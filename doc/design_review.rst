@@ -394,8 +394,8 @@ open for the work named in their rows, and R55 is taken into the comparator repa
      - latch bench, errors_p and errors_n 0 at all 40 grid corners, decisions within 27.9 ns, and single
        conversions from sleep 0.2 fine-range LSB from a comp_p and a comp_n threshold at the worst latch corners,
        no error (crossing corners record, section 6); offset sigma 2.1 to 3.7 mV and kickback -0.25 and 0.5 to
-       0.75 mV at those corners (comparator design notes, section 11); latch, offset and kick benches at every CI
-       corner.
+       0.75 mV at those corners (comparator design notes, section 11); offset bench at every CI corner in CI;
+       latch and kick benches at the CI corners, run by hand until the drawn comparators' rows take them.
    * - R47
      - ``cont`` takes effect only when it is high at an ``en`` edge or early in a single conversion. Raised
        while asleep, or from cycle 3 of a single conversion on, it is ignored and valid stays high over the old

@@ -534,7 +534,8 @@ later, so neither was kept.
 The reordered channel raised the margin at ss_cold from 0.89 to 1.24 us, and
 xmce raised the five worst grid corners of that design (0.90 to 0.99 us) to
 1.09 to 1.22 us (buffer bench, extracted). ref_buf grew from 7 029 to
-7 436 um2 for the capacitor, which sits below the channel.
+7 478 um2 for the wake charge finger, the shield and the capacitor below the
+channel (ref_buf.area_um2 of the CI run at the end of this work).
 
 17 Ladder value
 ===============

@@ -298,7 +298,14 @@ g_ss_lv_cold_rchigh 2.19 to 3.65        2.68 to 2.85        -0.25       0.50
 =================== =================== =================== =========== ===========
 
 Every sigma is under the 4 mV limit. The kickback figures are those of the crossing corners before the repair
-(-0.25 and 0.75 mV), to the bench's 0.25 mV step. The figures at the three CI corners are in the datasheet.
+(-0.25 and 0.75 mV), to the bench's 0.25 mV step. The offset figures at the three CI corners are in the datasheet. CI does not run the
+latch and kick benches, since no row of the converter uses them until the comparators are drawn, so they were run
+at those corners by hand (``signoff sim signoff/backuprailgauge.toml latch kick --corner tt,ss_cold,ff_hot``,
+same design). The latch bench decided every case right, slowest in 27.9 ns at ss_cold, and the kickback shift was
+-0.25 mV for comp_p at each corner and 0.75, 0.50 and 1.00 mV for comp_n at tt, ss_cold and ff_hot.
+The model's fine-range DNL yield fell from 1 to 0.9986 to 0.9990 at those corners (model bench of the CI run at
+26a03b0), with the lower preamplifier gain of comp_p and the larger segment sigma of the 1.4 MOhm ladder, against
+the 0.95 limit.
 
 A case of the project's own converts once from sleep in each range with inputs 0.2 fine-range LSB from four comp_p
 and comp_n taps, so that each judged comparator starts in the wake's overload the wrong way (``signoff sim

@@ -408,6 +408,9 @@ design of 49f615b     34.8       192        model, its fault and flow added, eve
 same, second run      37.6       216        codes mismatch row ahead of the offset rows
 247e874               24.7       123.5      start-up repair, converter SIGNOFF OPEN
 3f58de9               25.0       125.6      same design as 247e874, same verdicts
+e244348               20.0       102        same design, make test on a fresh machine
+26a03b0               19.7       99.1       wake and overload repairs, every configuration
+                                            SIGNOFF PASS
 ===================== ========== ========== ==============================================
 
 In the run of 49f615b's design the converter's three planted faults were
@@ -427,6 +430,22 @@ planted fault was caught: the converter's three, bg_core's two (one by LVS
 and one by the row core_vref) and bg_startup's. The figures of the README and
 the datasheet are those of the run at 247e874, since 3f58de9 changed no
 source of the design.
+
+In the run of 26a03b0 every configuration ended SIGNOFF PASS. The stretch
+rows of the ladder top's TC and line regulation were missed and printed as
+notes, and stay on the pending list. The README and the datasheet give the
+figures of that run.
+
+The rows that the wake and overload repairs moved read as follows in the run
+of 247e874, before them, at tt, ss_cold and ff_hot. The average current at tt
+was 7.36 uA, the current while awake 12.31, 9.75 and 16.32 uA and the energy
+of a conversion 111.1, 79.5 and 161.3 pJ. The buffer, judged then on tap 19
+against the last sample of its run, left 0.86, 0.17 and 1.39 us before the
+strobe, and its phase margin was 87.10, 86.45 and 87.71 degrees. The offset
+sigmas of the two samples were 2.58 and 1.90, 3.05 and 2.33, 2.05 and 1.46 mV
+(comp_p) and 2.56 and 1.73 mV at each corner (comp_n). The ladder top's TC
+was 17.6, 18.5 and 17.0 ppm/C and its line 3.25, 3.54 and 3.18 mV/V, and the
+model's fine-range DNL yield was 1 at each corner.
 
 8.2 Extracted against schematic before the start-up repair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -23,7 +23,7 @@ Supply is 1.62 to 1.98 V and temperature 0 to 70 C. There is no trim.
 ## 1 Results
 
 The sign-off rows of the current design are given in the following table, from its clean-clone CI run
-(`bash .ci/run` at 247e874). bg_core, bg_startup and ref_buf run as extracted from their layout, and the ladder,
+(`bash .ci/run` at 26a03b0). bg_core, bg_startup and ref_buf run as extracted from their layout, and the ladder,
 the comparators and the control's gate netlist as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). Rows that the specification sets at typical
 alone show only tt, and tc gives the worst of its three supplies.
@@ -31,7 +31,7 @@ alone show only tt, and tc gives the worst of its three supplies.
 | Row (bench)                                   | Limit         | tt           | ss_cold    | ff_hot     |
 |-----------------------------------------------|---------------|--------------|------------|------------|
 | Asleep current (whole), uA                    | 1.5 (0.8)     | 0.308        |            |            |
-| Average current, en to sleep (whole), uA      | 10            | 7.36         |            |            |
+| Average current, en to sleep (whole), uA      | 10            | 7.70         |            |            |
 | Enable to valid code (whole), us              | 10            | 7.98         | 7.98       | 7.98       |
 | Wrong codes, two conversions (whole)          | 0             | 0            | 0          | 0          |
 | Wrong codes, 32 centres and 4 outside (codes) | 0             | 0            | 0          | 0          |
@@ -41,13 +41,13 @@ alone show only tt, and tc gives the worst of its three supplies.
 | Line regulation (vref), mV/V                  | 1, stretch    | 0.77         |            |            |
 | Start-up, 1 us and 1 ms ramps (startup), us   | 1000          | 288, 77      | 360, 199   | 316, 63    |
 | Core loop phase margin (loop), deg            | at least 45   | 64.3         | 65.5       | 63.1       |
-| Buffer phase margin (buffer), deg             | at least 45   | 87.10        | 86.45      | 87.71      |
-| Buffer settled before the strobe (buffer), us | 1, own row    | 0.86         | 0.17       | 1.39       |
-| comp_p offset sigma, two samples (offset), mV | 4, own row    | 2.58, 1.90   | 3.05, 2.33 | 2.05, 1.46 |
-| comp_n offset sigma, two samples (offset), mV | 4, own row    | 2.56, 1.73   | 2.58, 1.73 | 2.56, 1.73 |
-| Ladder top TC (tc), ppm/C                     | 20, stretch   | 17.6         | 18.5       | 17.0       |
-| Ladder top line (tc), mV/V                    | 2, stretch    | 3.25         | 3.54       | 3.18       |
-| Fine-range DNL yield (model)                  | at least 0.95 | 1            | 1          | 1          |
+| Buffer phase margin (buffer), deg             | at least 45   | 86.47        | 85.50      | 87.28      |
+| Buffer settled before the strobe (buffer), us | 1, own row    | 1.66         | 1.24       | 1.78       |
+| comp_p offset sigma, two samples (offset), mV | 4, own row    | 2.98, 2.16   | 3.65, 2.19 | 2.48, 2.03 |
+| comp_n offset sigma, two samples (offset), mV | 4, own row    | 2.85, 2.85   | 2.85, 2.68 | 2.76, 2.94 |
+| Ladder top TC (tc), ppm/C                     | 20, stretch   | 21.9         | 22.9       | 21.2       |
+| Ladder top line (tc), mV/V                    | 2, stretch    | 3.80         | 4.22       | 3.62       |
+| Fine-range DNL yield (model)                  | at least 0.95 | 0.9990       | 0.9986     | 0.9990     |
 | Model ladder top against transistors, mV (1)  | 2             | 0.0036       | 0.0001     | 0.0001     |
 | Route violations, control (flow)              | 0             | 0            |            |            |
 | Setup slack, slow and fast (flow), ns         | at least 0    | 793.7, 798.0 |            |            |
@@ -55,11 +55,11 @@ alone show only tt, and tc gives the worst of its three supplies.
 
 (1) Met as computed, but the comparison cannot fail yet (design review R31, open).
 
-The converter's configuration ends SIGNOFF OPEN, because its one failing row, buffer_strobe_margin, is on the
-pending list (`signoff/pending`), as is the unmet stretch row of the ladder top's line. bg_core, bg_startup and
-ref_buf end SIGNOFF PASS, and every planted fault is caught. The datasheet, doc/datasheet.rst, gives these figures
-with their conditions, together with the ranges, timing, currents, areas, curves and the figures that no row
-holds. Earlier runs, their times and the figures of earlier designs are kept in the layout notes
+The converter's configuration and those of bg_core, bg_startup and ref_buf end SIGNOFF PASS, and every planted
+fault is caught. The stretch rows of the ladder top's TC and line regulation are unmet and are listed in
+`signoff/pending` with the cells not drawn yet. The datasheet, doc/datasheet.rst, gives these figures with their
+conditions, together with the ranges, timing, currents, areas, curves, the grid of 40 corners and the figures that
+no row holds. Earlier runs, their times and the figures of earlier designs are kept in the layout notes
 (doc/notes/layout.rst, section 8).
 
 ## 2 Ports
