@@ -17,7 +17,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 # be the venv's so that they import what it holds.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv logic flow layout plots datasheet-runs curves tables demo quick crossings grid terms codes5 \
+.PHONY: all venv logic logic-routed flow layout plots datasheet-runs curves tables demo quick crossings grid terms codes5 \
         test unit signoff pending clean
 
 all: logic layout
@@ -41,7 +41,14 @@ $(READY):
 	touch $@
 
 # ---- conversion control -------------------------------------------------------
-logic: $(LOGIC)/ctrl.spice
+# The synthesised netlist serves the logic bench, the routed one the converter's
+# benches.
+logic: $(LOGIC)/ctrl.spice $(LOGIC)/ctrl_routed.spice
+
+# The control's Icarus benches on the routed netlist that the flow writes (outside CI)
+logic-routed: $(READY)
+	@test -f $(LOGIC)/ctrl_routed.v || { echo "make: $(LOGIC)/ctrl_routed.v is missing, the flow writes it"; exit 1; }
+	$(PYTHON) logic/run_bench.py --design routed=$(LOGIC)/ctrl_routed.v
 
 # Stock OpenROAD flow of ctrl into build/flow (CI runs it as the bench flow)
 flow: $(READY)
@@ -53,6 +60,18 @@ $(LOGIC)/ctrl_synth.v $(LOGIC)/ctrl_synth.json: rtl/ctrl.sv logic/synth.tcl
 
 $(LOGIC)/ctrl.spice: $(LOGIC)/ctrl_synth.json logic/netlist_spice.py | $(READY)
 	$(PYTHON) logic/netlist_spice.py $< $@
+
+# The flow into build/flow through its final GDS and DEF (about 90 CPU-seconds)
+$(LOGIC)/ctrl_routed.v: rtl/ctrl.sv logic/flow.py $(wildcard logic/flow/*) | $(READY)
+	mkdir -p $(LOGIC)
+	$(PYTHON) logic/flow.py --routed $@
+
+$(LOGIC)/ctrl_routed.json: $(LOGIC)/ctrl_routed.v logic/routed.tcl
+	LOGIC_OUT=$(LOGIC) TMPDIR=/tmp yosys -q -l $(LOGIC)/routed.log -c logic/routed.tcl
+
+# Ports in the synthesised netlist's order, which the top level follows
+$(LOGIC)/ctrl_routed.spice: $(LOGIC)/ctrl_routed.json $(LOGIC)/ctrl.spice logic/netlist_spice.py | $(READY)
+	$(PYTHON) logic/netlist_spice.py $< $@ --ports-like $(LOGIC)/ctrl.spice --clock clk
 
 # ---- layout ---------------------------------------------------------------------
 # Every cell that layout/core.py knows, redrawn on every call (under a second)

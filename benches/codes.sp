@@ -9,14 +9,15 @@ codes converter held awake, input at the 16 centres of each range
 .include cells/comp_p.spice
 .include cells/comp_n.spice
 .include cells/backuprailgauge.spice
-.include build/logic/ctrl.spice
+.include build/logic/ctrl_routed.spice
 
 * The rail follows vtop as the converter makes it, so every centre is placed
 * from the measured vtop at the corner and under the sample's mismatch. Each
 * centre is held 1 us, stepped 0.1 us after a rising clock edge so that it has
 * 0.9 us to settle before its strobe. Its code is read 2.3 us after the step,
-* before the next capture. range rises at 28.5 us. The control then waits four
-* cycles before its next strobe, so the fine range starts at 33.1 us.
+* before the next capture. range rises at 26.5 us and passes two flops, so the
+* control strobes once more at 29 us, restarts at 30 us and strobes the fine
+* range from 34 us, which starts at 33.1 us.
 *
 * Each range opens with 1.2 vtop (code 15) ahead of centre 0, and has 0 V
 * (code 0) between centres 14 and 15, so that each input outside the range is
@@ -39,7 +40,7 @@ vrst    rst_src   0 pwl(0 0 1.3u 0 1.302u {vdd})
 xrst    rst_src   0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
 ven     en_src    0 pwl(0 0 2.02u 0 2.022u {vdd})
 xen     en_src    0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
-vrange  range_src 0 pwl(0 0 28.5u 0 28.502u {vdd})
+vrange  range_src 0 pwl(0 0 26.5u 0 26.502u {vdd})
 xrange  range_src 0 0 vdrv vdrv range sky130_fd_sc_hd__buf_2
 vcont   cont_src  0 {vdd}
 xcont   cont_src  0 0 vdrv vdrv cont sky130_fd_sc_hd__buf_2

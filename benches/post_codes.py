@@ -11,7 +11,11 @@ from measure import (MeasureError, column, logic_level, read_plan, read_wave, re
 
 
 def wrong_codes(wave, lines, vdd, what):
-    """Reads that are not valid or not the planned range and code, printed one a line."""
+    """Reads that are not the planned range and code, printed one a line.
+
+    valid is printed but not judged: in cont it stays low while every strobe
+    changes the code, as every step of this bench does.
+    """
     time = wave["time"]
     errors = 0
     for values in lines:
@@ -21,7 +25,7 @@ def wrong_codes(wave, lines, vdd, what):
         level = {name: logic_level(value_at(time, column(wave, f"v({name})"), when), vdd)
                  for name in ("valid", "range_q", "code0", "code1", "code2", "code3")}
         code = sum(level[f"code{k}"] << k for k in range(4))
-        wrong = not level["valid"] or level["range_q"] != int(range_planned) or code != int(code_planned)
+        wrong = level["range_q"] != int(range_planned) or code != int(code_planned)
         errors += wrong
         if wrong:
             print(f"{what} at {when * 1e6:.2f} us: valid {level['valid']} range {level['range_q']} code {code}, "

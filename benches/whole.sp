@@ -9,7 +9,7 @@ whole converter, sleep current and two conversions from sleep
 .include cells/comp_p.spice
 .include cells/comp_n.spice
 .include cells/backuprailgauge.spice
-.include build/logic/ctrl.spice
+.include build/logic/ctrl_routed.spice
 
 * ---- Stimulus plan -----------------------------------------------------------
 * The first run holds the converter awake in cont to measure vtop. The second

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * backuprailgauge.spice   top level and comparator bank
 * ----------------------------------------------------------------------------
-* Decks include this file and build/logic/ctrl.spice, the synthesised control.
+* Decks include this file and build/logic/ctrl_routed.spice, the routed control.
 
 * ---- Comparator bank ---------------------------------------------------------
 * Each comparator's vbias pin is its tail bias line, vbp for the PMOS-input

@@ -55,14 +55,32 @@ vdd, vss        supply    1.62 to 1.98 V
 vin             input     rail through a divider of about 100 kOhm
 clk             input     1 MHz clock, free-running
 rst_n           input     asynchronous reset, active low, released on the clock
-en              input     a rising edge starts one conversion; edges while busy are ignored
-range           input     0 for the full range, 1 for the fine range
-cont            input     1 holds the converter awake and registers a code at every clock edge
-code0 .. code3  output    code, code0 the least significant bit
-range_q         output    range of the conversion under way or of the code shown
-valid           output    falls at cycle 0 of a conversion and rises with the new code
-busy            output    high from cycle 0 until the code is registered
+en              input     Sampled on the falling edge of clk. A rise seen while busy is low starts one
+                          conversion, and a rise while busy is high may be dropped. en must be high for
+                          a clock period plus 10 ns, and low as long between rises. en held high across
+                          the release of reset starts nothing.
+range           input     0 for the full range, 1 for the fine range. It must be steady from the rise of
+                          en (or of cont, asleep) until busy rises. In cont a change restarts the
+                          sequence in the new range.
+cont            input     Sampled on the falling edge of clk. High at any time, asleep included, it wakes
+                          the converter within three periods or continues the conversion under way, and
+                          a code is then registered at every rising edge. After it falls at most three
+                          more codes come, and busy is low within 9 us.
+code0 .. code3  output    code, code0 the least significant bit, changed only on a rising edge of clk
+range_q         output    range of the code shown, changed with it
+valid           output    Changed on a falling edge of clk. It is low for at least half a period before
+                          and after every change of code and range_q, and from cycle 0 of a conversion
+                          until its code is registered.
+busy            output    high from cycle 0 until the edge after the last code is registered
 =============== ========= ===========================================================================
+
+A controller on its own clock samples valid, code and range_q on the same edge through synchronisers of equal
+length and keeps a code sampled with valid high, which was then steady for half a period on each side of the
+sample. For a single conversion it raises en while busy is low, waits for valid to fall and rise again, and reads
+the code, which was strobed after en rose. In cont valid stays high while successive strobes agree, and a code
+shown valid is that of the last strobe. While every strobe changes the code valid stays low, so an input that
+moves by a code or more every microsecond is read only once it slows. The control's logic bench checks these
+rules (section 9).
 
 3 Ranges and code thresholds
 ----------------------------
@@ -116,34 +134,67 @@ points are the codes read by the codes bench at the 16 centres of each range (co
 4 Timing
 --------
 
-A conversion runs on the rising edges of the 1 MHz clock as given in the following table. Cycle 0 is the third
-rising edge after ``en`` rises.
+A conversion runs on the rising edges of the 1 MHz clock as given in the following table. en and cont are
+sampled on the falling edges, and cycle 0 is the first rising edge after the falling edge that sees a rise of en
+or a high cont.
 
 ======== ==========================================================================================
 Cycle    Action
 ======== ==========================================================================================
--2, -1   en passes a two-flop synchroniser
-0        range is sampled into range_q and the selectors, wake and busy rise, valid falls
+0        range is sampled into the selectors, wake and busy rise, and valid falls half a period later
 1 to 3   buffer, ladder, bias lines and preamplifiers settle
 4        the comparators are strobed in the clock's high half and their SR latches hold the result
-5        the code is registered, valid rises, wake and busy fall
+5        code and range_q are registered, wake falls, and valid rises half a period later
+6        busy falls
 ======== ==========================================================================================
 
-The time from ``en`` to valid, with ``en`` rising just after a clock edge, is given in the following table
-(whole bench).
+With cont high the converter stays awake, strobes in every high half and registers a code at every rising edge,
+which the codes bench uses. A change of range in cont restarts the sequence at cycle 1 in the new range, because
+the comparators' tails slew with the taps, and the first code in the new range is registered five edges later.
+
+The time from en to valid in the whole bench, where en rises 20 ns after a rising edge, is given in the following
+table. en rising just after a falling edge is seen a period later, so enable to valid is 6.0 to 7.0 us.
 
 ============================================= ========= ========= ========= =========
 Figure                                        tt        ss_cold   ff_hot    Limit
 ============================================= ========= ========= ========= =========
-Enable to valid code, us                      7.98      7.98      7.98      10
+Enable to valid code, us                      6.48      6.48      6.48      10
 ============================================= ========= ========= ========= =========
 
-The controller must wait for the rising edge of valid, because valid stays high from the previous conversion until
-cycle 0. A change of ``en`` or ``range`` during a conversion takes effect at the next one.
+The timing at the digital pins is given in the following table, from OpenSTA on the routed control with the
+flow's parasitics at the Liberty corners ss, 100 C, 1.60 V (slow) and ff, -40 C, 1.95 V (fast), with 0.5 ns input
+transitions, 20 fF loads, the 5 % derate and no clock uncertainty (flow bench of the CI run). en and cont are timed
+from the falling edge of clk that samples them, valid from the falling edge that launches it, and every other
+pin from the rising edge. A negative setup or hold time means that the pin may change that long after or before
+the edge. range is also bound by the rule of section 2, and rst_n is asserted asynchronously.
 
-With ``cont`` high the converter stays awake, strobes in every cycle and registers a code at every clock edge. A
-change of ``range`` in that mode suppresses the next strobe and drops valid for five cycles while the taps and the
-comparators settle.
+=========== ========================= ========= =========
+Pin         Figure, ns                Slow      Fast
+=========== ========================= ========= =========
+en          Setup                         0.320    -0.021
+en          Hold                          0.206     0.127
+range       Setup                         1.150     0.475
+range       Hold                         -0.378    -0.194
+cont        Setup                         0.340     0.050
+cont        Hold                          0.353     0.228
+rst_n       Recovery                     -1.273    -0.453
+rst_n       Removal                       1.650     0.573
+code[3:0]   Clock to output, max          2.720     0.928
+code[3:0]   Clock to output, min          2.343     0.828
+valid       Clock to output, max          2.544     0.968
+valid       Clock to output, min          2.233     0.833
+busy        Clock to output, max          3.353     1.202
+busy        Clock to output, min          2.997     1.065
+range_q     Clock to output, max          3.443     1.245
+range_q     Clock to output, min          3.092     1.095
+clk         Period, min                   3.930     1.300
+clk         High time, min                0.781     0.171
+clk         Low time, min                 0.561     0.271
+=========== ========================= ========= =========
+
+The control alone would run at periods down to the figure above, and with a high or low time down to those
+given. The converter is characterised at 1 MHz with a 50 % duty cycle only, because the settling of the buffer,
+the ladder and the comparators before the strobe (section 7) and the time from en to valid scale with the period.
 
 5 Supply current and energy
 ---------------------------
@@ -296,9 +347,12 @@ no code width. The kickback shift is resolved in 1 mV steps.
 9 Conversion control
 --------------------
 
-The control is synthesised to sky130_fd_sc_hd and simulated at transistor level in every whole-circuit bench. Its
-placed and routed timing from the kit's stock OpenROAD flow with a 1 MHz clock and a 5 % derate (flow bench of
-the CI run) is given in the following table.
+The control is synthesised to sky130_fd_sc_hd and placed and routed by the kit's stock OpenROAD flow, whose
+routed netlist every whole-circuit bench simulates at transistor level. Its logic bench runs in Icarus on the RTL
+and the synthesised netlist and sweeps every input change against the sequence (442 cases, with six readers on
+their own clocks in cont). The routed timing with a 1 MHz clock and a 5 % derate (flow bench of the CI run) is
+given in the following table. The flow repairs hold with a 0.35 ns margin, and only a root buffer, the four
+synchroniser flops of en and cont and the three clock gates take the free-running clock.
 
 =========================================== ========== =============
 Figure                                      Value      Limit

@@ -215,8 +215,8 @@ were read against the first cut's decks and measured run times. The findings are
 ===================================================
 
 The landed design was read as netlists, layout, decks and waveforms, and the startup bench was run at 40 corners
-inside the specification's ranges. The findings are given in the following table. R25 to R27 and R30 to R32 are
-left open for the rework of the control and the model.
+inside the specification's ranges. The findings are given in the following table. R30 and R31 are left open for
+the rework of the model.
 
 .. list-table::
    :header-rows: 1
@@ -242,19 +242,28 @@ left open for the rework of the control and the model.
      - ``cont`` rising in cycle 2 of a single conversion leaves busy and wake high with no strobe and a stale
        code marked valid.
      - Leaves the converter awake
-     - Open, for the rework of the control.
-     - Open.
+     - The next strobe is decided at the edge of each strobe from the synchronised cont and the range, and a
+       cont seen only at the capture arms the strobe again, so the next code follows one or two edges later
+       (control notes, section 7.1).
+     - logic bench, groups cont rising and cont pulse in a single conversion, each cycle 0 to 7 at four
+       phases, on the RTL and the gate netlist in CI and on the routed netlist by ``make logic-routed``.
    * - R26
      - ``cont`` falling in cycle 2 of a continuous wake gives a strobe after wake has fallen.
      - Degrades
-     - Open, for the rework of the control.
-     - Open.
+     - The strobe of each high half is decided one edge ahead, and the capture ends the sequence only when no
+       strobe was armed for its high half, so every strobe lies inside the wake (control notes, section 7.2).
+       The same holds for the restart after a range change.
+     - logic bench, groups cont falling and cont dip in a continuous wake and in a range restart, with wake
+       judged 100 ns after each strobe edge and at its falling edge.
    * - R27
      - An ``en`` edge while busy, or an ``en`` pulse that straddles no rising clock edge, is dropped without a
        trace, and the datasheet states two rules.
      - Degrades
-     - Open, for the rework of the control.
-     - Open.
+     - The rule is kept and stated once, in the datasheet's port table: en must be high for one clock period
+       plus 10 ns and low as long between rises, a rise while busy may be dropped, and en held high gives one
+       conversion (control notes, section 7.7).
+     - logic bench, groups en pulse of half a period (20 phases), of one period (10 phases), en held high and
+       en edge while busy.
    * - R28
      - The buffer bench drove ref_buf from an ideal 1.2 V and 20 nA. With the core's real vref and ibias the
        buffer settled 4.02 us after wake at ss_cold, against the strobe at 4.00 us.
@@ -288,8 +297,9 @@ left open for the rework of the control and the model.
    * - R32
      - Hold slack at the fast corner is 0.10 ns, the flow's repair margin.
      - Risk of a runt strobe
-     - Open, for the rework of the control.
-     - Open.
+     - The flow repairs hold with a 0.35 ns margin (``HOLD_SLACK_MARGIN``) and keeps the 5 % derate. The worst
+       hold slack is 1.137 ns at the slow corner and 0.353 ns at the fast corner (control notes, section 9).
+     - flow bench (rows of the logic's slack at slow and fast) in CI.
    * - R33
      - In ref_buf vin ran beside fb (7.4 fF, the largest coupling on vin), and fb swings 0 to 1.23 V at every
        wake.
@@ -336,8 +346,8 @@ left open for the rework of the control and the model.
 The landed repair of the start-up and the wake was read as netlists, decks and waveforms by two reviewers, one as
 a circuit designer with short runs of their own and one as an integrator taking the macro into a chip. The next
 work (the repairs, the drawn bank, the control and model work and the plan of the assembled macro) was then
-reviewed before hand-over. The findings are given in the following table. R47 to R49, R52 to R54 and R56 are left
-open for the work named in their rows, and R55 is taken into the comparator repair.
+reviewed before hand-over. The findings are given in the following table. R49, R53, R54 and R56 are left open for
+the work named in their rows, and R55 is taken into the comparator repair.
 
 .. list-table::
    :header-rows: 1
@@ -402,19 +412,28 @@ open for the work named in their rows, and R55 is taken into the comparator repa
        code, so a controller that raises cont to follow the rail reads a stale code as live. The datasheet
        says that cont holds the converter awake and registers a code at every edge.
      - Silent stale code
-     - Open, for the issue on the control. cont rising at any time is to start or continue continuous
-       conversion, leaving cont is to end it after a stated number of codes, and the datasheet is to give both.
-     - Open. A logic bench sweep of cont against every cycle, asleep included, is to cover it.
+     - cont passes its own two-flop synchroniser on the free-running clock and requests a wake as a rise of
+       en does, so it starts or continues continuous conversion at any time. After cont falls at most two more
+       codes are registered and busy is low within 9 us. The port table gives both (control notes, section
+       7.3).
+     - logic bench, groups cont rising and cont pulse while asleep, cont rising, falling and dipping in each
+       cycle of a single conversion, a continuous wake and a range restart.
    * - R48
      - In cont the binary code is rewritten at every clock edge while valid and busy stay high, and all four
        bits can change at once, so a controller on its own clock can read 0 or 15 during a change. No digital
        pin has a stated timing, range and cont are sampled unsynchronised at cycle 0 without a word on it, and
        en held high through the release of reset starts a conversion.
      - Silent wrong code
-     - Open, for the issue on the control: a code that an asynchronous reader can sample safely in cont, or a
-       handshake, the timing of every digital pin from the flow's STA in the datasheet, and no conversion from
-       en held through reset.
-     - Open. The logic bench and the flow's STA report are to cover it.
+     - valid is a flop on the falling clock edge and is low for half a period before and after every change of
+       code and range_q. In cont a code is still registered at every edge, valid stays high while successive
+       strobes agree and low while every strobe changes the code, and a reader keeps a code sampled with valid
+       high through synchronisers of equal length. The en synchroniser reads en high in reset, so en held high
+       across the release starts nothing. cont is synchronised, and
+       range carries a stated setup rule. The flow's STA gives the timing of every digital pin at slow and fast
+       (control notes, sections 7.4, 7.5, 7.7 and 10; datasheet, section 4).
+     - logic bench, six readers on their own clocks (0.37, 1.3 and 7 MHz) for 400 us of cont with vin and
+       range moving, and the monitor that code and range_q change only with valid low; groups reset in a
+       single conversion and in a continuous wake; the reset test with cont toggled; flow bench pin table.
    * - R49
      - The datasheet gives no electrical characteristics over the ranges (minimum, typical and maximum with
        their conditions), no untrimmed threshold accuracy, no vin range or input capacitance, no peak current
@@ -453,9 +472,14 @@ open for the work named in their rows, and R55 is taken into the comparator repa
        which has no tree, so the delivered view would miss the 0.8 uA stretch row unseen. The whole bench at tt
        on the routed netlist of e244348 read 1.066 uA asleep.
      - Silent miss of the main figure on the delivered view
-     - Open, for the issue on the control: no latency balancing across the gates, hold repaired on the data
-       paths, and the converter's benches on the routed control.
-     - Open. whole's asleep current on the routed netlist, and the macro's asleep row.
+     - The free-running clock has one root buffer and no tree, ``-no_insertion_delay`` keeps the gated trees
+       unpadded, and hold is repaired on the data paths. Eight cells take the free-running clock (were 25).
+       ``make`` runs the flow to its final GDS and DEF and writes the routed netlist as SPICE, which the whole
+       and codes benches simulate. The whole bench reads 0.352, 0.298 and 0.458 uA asleep at tt, ss_cold and
+       ff_hot (1.066, 1.197 and 1.364 uA on the routed control of d7acdc2). dlygate4sd3_1, whose kit models draw
+       70 nA at ss and 0 C, is kept out of the hold repair (control notes, sections 8 and 9).
+     - whole bench asleep rows on the routed netlist in CI; netlist_spice.py's count of the cells on the clock
+       and a unit test that one buffer drives them; the macro's asleep row when the macro is built.
    * - R53
      - LVS of a macro against the top-level netlist cannot pass, because that netlist holds nine ideal
        wire-load capacitors and defines neither the leaf cells nor the control.

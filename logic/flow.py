@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # flow.py   ctrl through the stock OpenROAD flow, timed per corner
 # ----------------------------------------------------------------------------
+import argparse
 import json
 import math
 import os
@@ -16,9 +17,12 @@ FLOW_INPUTS = ROOT / "logic" / "flow"
 CONFIG = FLOW_INPUTS / "config.mk"
 SDC = FLOW_INPUTS / "constraint.sdc"
 STA_SCRIPT = FLOW_INPUTS / "sta.tcl"
+PIN_SCRIPT = FLOW_INPUTS / "pins.tcl"
 
 STAGES = ["synth", "floorplan", "place", "cts", "route"]
 CORNERS = ["slow", "fast"]
+PIN_INPUTS = ["en", "range", "cont", "rst_n"]
+PIN_OUTPUTS = ["code[0]", "code[1]", "code[2]", "code[3]", "valid", "busy", "range_q"]
 
 
 class FlowError(Exception):
@@ -108,6 +112,102 @@ def parse_derate_pct(sdc_text):
     return round(min(margins), 6)
 
 
+def parse_pin_timing(text):
+    """Pin figures in ns from pins.tcl: setup and hold of each input, clock to
+    output of each output, the shortest period and the narrowest high and low."""
+    periods = re.findall(r"^pin_period (\S+)\s*$", text, re.MULTILINE)
+    if len(periods) != 1:
+        raise FlowError(f"expected one pin_period line, found {len(periods)}")
+    period = number(periods[0], "pin_period")
+
+    slacks = {}
+    for port, way, side, value in re.findall(r"^pin_slack (\S+) (from|to) (max|min) (\S+)\s*$", text, re.MULTILINE):
+        if (port, side) in slacks:
+            raise FlowError(f"two {side} slacks for {port}")
+        if value == "none":
+            raise FlowError(f"no {side} path {way} {port}")
+        slacks[port, side] = number(value, f"{side} slack of {port}")
+
+    figures = {}
+    for port in PIN_INPUTS:
+        for side in ("max", "min"):
+            if (port, side) not in slacks:
+                raise FlowError(f"no {side} slack from {port}")
+        figures[port, "setup"] = period - slacks[port, "max"]
+        figures[port, "hold"] = -slacks[port, "min"]
+    for port in PIN_OUTPUTS:
+        for side in ("max", "min"):
+            if (port, side) not in slacks:
+                raise FlowError(f"no {side} slack to {port}")
+        figures[port, "output_max"] = period - slacks[port, "max"]
+        figures[port, "output_min"] = slacks[port, "min"]
+
+    minimum = re.findall(r"^clk period_min = (\S+) fmax = \S+\s*$", text, re.MULTILINE)
+    if len(minimum) != 1:
+        raise FlowError(f"expected one 'clk period_min' line, found {len(minimum)}")
+    figures["clk", "period_min"] = number(minimum[0], "period_min")
+
+    # each pulse report follows its marker: the narrow half's width less the slack
+    blocks = re.split(r"^pin_pulse ", text, flags=re.MULTILINE)[1:]
+    found = set()
+    for block in blocks:
+        head = block.split(None, 2)
+        if len(head) < 2 or head[0] not in ("high", "low") or head[0] in found:
+            raise FlowError(f"garbled pulse width marker 'pin_pulse {block[:30]}'")
+        side = head[0]
+        width = number(head[1], f"{side} pulse")
+        # A pin's own polarity names its check, so a flop on the falling edge
+        # reports a narrow low half of clk as its high pulse.
+        labels = re.findall(r"required pulse width \((?:high|low)\)", block)
+        slack = re.findall(r"^\s*(\S+)\s+slack \((?:MET|VIOLATED)\)", block, re.MULTILINE)
+        if len(labels) != 1 or len(slack) != 1:
+            raise FlowError(f"the {side} pulse width report holds no single check")
+        figures["clk", f"{side}_min"] = width - number(slack[0], f"{side} pulse slack")
+        found.add(side)
+    if found != {"high", "low"}:
+        raise FlowError(f"pulse width reports for {sorted(found) or 'neither half'}, expected high and low")
+    return figures
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FlowError(f"{what} is '{text}', not a number") from None
+    if not math.isfinite(value):
+        raise FlowError(f"{what} is {text}")
+    return value
+
+
+PIN_ROWS = [
+    ("en", "setup", "setup", max), ("en", "hold", "hold", max),
+    ("range", "setup", "setup", max), ("range", "hold", "hold", max),
+    ("cont", "setup", "setup", max), ("cont", "hold", "hold", max),
+    ("rst_n", "setup", "recovery", max), ("rst_n", "hold", "removal", max),
+    ("code[3:0]", "output_max", "clock to output, max", max),
+    ("code[3:0]", "output_min", "clock to output, min", min),
+    ("valid", "output_max", "clock to output, max", max), ("valid", "output_min", "clock to output, min", min),
+    ("busy", "output_max", "clock to output, max", max), ("busy", "output_min", "clock to output, min", min),
+    ("range_q", "output_max", "clock to output, max", max), ("range_q", "output_min", "clock to output, min", min),
+    ("clk", "period_min", "period, min", max),
+    ("clk", "high_min", "high time, min", max), ("clk", "low_min", "low time, min", max),
+]
+
+
+def pin_table(figures):
+    """Rows of (pin, check, slow, fast); a bus takes its worst bit."""
+    rows = []
+    for pin, key, label, worst in PIN_ROWS:
+        values = []
+        for corner in CORNERS:
+            if pin == "code[3:0]":
+                values.append(worst(figures[corner][f"code[{bit}]", key] for bit in range(4)))
+            else:
+                values.append(figures[corner][pin, key])
+        rows.append((pin, label, *values))
+    return rows
+
+
 # ============================================================================
 # Running
 # ============================================================================
@@ -162,14 +262,32 @@ def run_flow(out):
         if make(work, [stage], log) != 0:
             raise FlowError(f"flow step {stage} failed, see {log}:\n{tail(log)}")
 
-    where = flow_variables(work, ["LOG_DIR", "RESULTS_DIR", "REPORTS_DIR",
+    where = flow_variables(work, ["LOG_DIR", "RESULTS_DIR", "REPORTS_DIR", "GDS_FINAL_FILE",
                                   "SLOW_LIB_FILES", "FAST_LIB_FILES"])
     results = Path(where["RESULTS_DIR"])
-    final = [f"{where['LOG_DIR']}/6_report.log", str(results / "6_final.sdc")]
+    final = [f"{where['LOG_DIR']}/6_report.log", str(results / "6_final.sdc"), where["GDS_FINAL_FILE"]]
     log = out / "make_final.log"
     if make(work, final, log) != 0:
         raise FlowError(f"flow step final report failed, see {log}:\n{tail(log)}")
+
+    # 6_final.v leaves out the fill and tap cells; the netlist of the final
+    # database holds every cell for the SPICE writer to sort.
+    log = out / "make_verilog.log"
+    if make(work, ["6_final.odb.v"], log) != 0:
+        raise FlowError(f"writing the final database as Verilog failed, see {log}:\n{tail(log)}")
+    for needed in ("6_final.def", "6_final.odb.v", Path(where["GDS_FINAL_FILE"]).name):
+        if not (results / needed).is_file():
+            raise FlowError(f"the flow wrote no {needed}")
     return where
+
+
+def sta(script, environment, log):
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, env=environment)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
+        raise FlowError(f"OpenSTA failed on {script.name}, see {log}:\n{tail(log)}")
+    return result.stdout
 
 
 def time_corner(out, where, corner):
@@ -185,18 +303,19 @@ def time_corner(out, where, corner):
     for needed in ("6_final.v", "6_final.spef"):
         if not (results / needed).is_file():
             raise FlowError(f"the flow wrote no {needed}")
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)],
-                            capture_output=True, text=True, env=environment)
-    log = folder / "sta.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
-        raise FlowError(f"OpenSTA failed at the {corner} corner, see {log}:\n{tail(log)}")
-    return (parse_worst_slack(result.stdout, "max"),
-            parse_worst_slack(result.stdout, "min"),
-            parse_derate_pct(read(folder / "applied.sdc")))
+    report = sta(STA_SCRIPT, environment, folder / "sta.log")
+    pins = sta(PIN_SCRIPT, environment, folder / "pins.log")
+    return (parse_worst_slack(report, "max"),
+            parse_worst_slack(report, "min"),
+            parse_derate_pct(read(folder / "applied.sdc")),
+            parse_pin_timing(pins))
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--routed", type=Path, help="copy the routed netlist, every cell included, to this file")
+    arguments = parser.parse_args()
+
     signoff_dir = os.environ.get("SIGNOFF_DIR")
     out = Path(signoff_dir) if signoff_dir else ROOT / "build" / "flow"
     out.mkdir(parents=True, exist_ok=True)
@@ -212,15 +331,25 @@ def main():
     # The derate counts as what the flow's last SDC and each timing session hold.
     derates = [parse_derate_pct(read(Path(where["RESULTS_DIR"]) / "6_final.sdc"))]
     slacks = {}
+    pins = {}
     for corner in CORNERS:
-        setup, hold, derate = time_corner(out, where, corner)
+        setup, hold, derate, pins[corner] = time_corner(out, where, corner)
         slacks[corner] = (setup, hold)
         derates.append(derate)
+
+    if arguments.routed:
+        arguments.routed.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(Path(where["RESULTS_DIR"]) / "6_final.odb.v", arguments.routed)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("note: slacks from OpenSTA on 6_final.v with the flow's OpenRCX SPEF (6_final.spef), "
           "one Liberty corner loaded at a time")
     print(f"note: flow and timing took {used.ru_utime + used.ru_stime:.0f} CPU-seconds")
+    print("Pin timing in ns against the edge at the clk pin, with the SDC's transitions, loads and derate")
+    print("and no clock uncertainty (OpenSTA, logic/flow/pins.tcl); en, cont and valid count from the falling edge")
+    print(f"  {'pin':<10} {'check':<22} {'slow':>8} {'fast':>8}")
+    for pin, check, slow, fast in pin_table(pins):
+        print(f"  {pin:<10} {check:<22} {slow:8.3f} {fast:8.3f}")
     print(f"route_violations = {violations}")
     print(f"derate_pct = {min(derates):g}")
     for corner in CORNERS:

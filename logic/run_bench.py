@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # run_bench.py   Icarus runs of the ctrl testbenches
 # ----------------------------------------------------------------------------
+import argparse
 import os
 import re
 import subprocess
@@ -43,17 +44,37 @@ def simulate(bench, design, work):
     return run.stdout
 
 
+def designs(choices):
+    """{label: path} from LABEL=PATH choices, or the RTL and the synthesised netlist when none is given."""
+    if not choices:
+        return dict(DESIGNS)
+    chosen = {}
+    for choice in choices:
+        label, equals, path = choice.partition("=")
+        if not equals or not label or not path:
+            raise ValueError(f"'{choice}' is not LABEL=PATH")
+        if label in chosen:
+            raise ValueError(f"the design {label} is given twice")
+        chosen[label] = path if os.path.isabs(path) else os.path.join(ROOT, path)
+    return chosen
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--design", action="append", default=[], metavar="LABEL=PATH",
+                        help="a netlist of ctrl to run instead of the RTL and the synthesised one")
+    arguments = parser.parse_args()
+    hint = "" if arguments.design else "; run make first"
     totals = {name: 0 for name in BENCHES.values()}
     try:
-        for label, design in DESIGNS.items():
+        for label, design in designs(arguments.design).items():
             if not os.path.exists(design):
-                raise RuntimeError(f"{design} is missing; run make first")
+                raise RuntimeError(f"{design} is missing{hint}")
             with tempfile.TemporaryDirectory() as work:
                 for bench, name in BENCHES.items():
                     output = simulate(bench, design, work)
                     for line in output.splitlines():
-                        if line.startswith(("FAIL", "UNKNOWN")):
+                        if line.startswith(("FAIL", "UNKNOWN", "miss:", "reader", "sweep cases")):
                             print(f"{label}: {line}")
                     value = figure(output, name)
                     print(f"{label} {name}: {value}")

@@ -35,11 +35,11 @@ module tb_reset;
         repeat (3) begin
             @(posedge clk); #10; sample("reset, after an edge");
             @(negedge clk); #10; sample("reset, after a falling edge");
-            en = ~en; range = ~range; q = ~q;
+            en = ~en; range = ~range; cont = ~cont; q = ~q;
         end
 
         // released, idle
-        en = 1'b0; range = 1'b0; q = '0;
+        en = 1'b0; range = 1'b0; cont = 1'b0; q = '0;
         @(negedge clk); rst_n = 1'b1;
         repeat (6) begin
             @(posedge clk); #10; sample("released");
@@ -54,6 +54,17 @@ module tb_reset;
         repeat (3) begin
             @(posedge clk); #10; sample("reasserted, after an edge");
         end
+
+        // released with cont high, reasserted in continuous conversion
+        cont = 1'b1;
+        @(negedge clk); rst_n = 1'b1;
+        repeat (12) begin
+            @(posedge clk); #10; sample("released in cont");
+            @(negedge clk); #10; sample("released in cont, low half");
+        end
+        #300 rst_n = 1'b0;
+        #1 sample("reasserted in cont");
+        @(posedge clk); #10; sample("reasserted in cont, after an edge");
 
         $display("reset samples = %0d", samples);
         $display("unknown_outputs = %0d", unknown);

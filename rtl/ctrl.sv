@@ -19,15 +19,14 @@ module ctrl (
 );
 
     localparam logic [2:0] STROBE_SET = 3'd3;
+    localparam logic [2:0] STROBE     = 3'd4;
     localparam logic [2:0] CAPTURE    = 3'd5;
 
     logic       reset_meta, reset_sync, reset_clk;
-    logic       en_meta, en_sync, en_last, start;
-    logic       core_gate, core_clk;
-    logic       strobe_gate, strobe_clk;
-    logic       cont_meta, cont_sync;
-    logic       range_sample;
-    logic       strobe_enable, strobed;
+    logic       en_low_meta, en_low_sync, cont_meta, cont_sync, request, start;
+    logic       core_gate, core_clk, strobe_clk;
+    logic       awake, stable, strobe_enable, changing;
+    logic       range_meta, range_sync;
     logic [2:0] step;
     logic [3:0] ones;
 
@@ -39,20 +38,31 @@ module ctrl (
         if (!rst_n) {reset_sync, reset_meta} <= 2'b00;
         else        {reset_sync, reset_meta} <= {reset_meta, 1'b1};
 
-    // ---- en synchroniser, the only logic clocked asleep ----
-    always_ff @(posedge clk or negedge reset_sync)
-        if (!reset_sync) {en_last, en_sync, en_meta} <= 3'b000;
-        else             {en_last, en_sync, en_meta} <= {en_sync, en_meta, en};
+    // ---- en and cont synchronisers, the only flops clocked asleep ----
+    // They take the falling edge, so that request is steady for half a period
+    // on each side of the rising edge at which the core flops sample it,
+    // whatever the clock gate's delay. en's flops hold its inverse and leave
+    // reset low, so that en held high across the release is no rise. Flops
+    // that reset low need no inverter on the clock.
+    always_ff @(negedge clk or negedge reset_sync)
+        if (!reset_sync) {en_low_sync, en_low_meta} <= 2'b00;
+        else             {en_low_sync, en_low_meta} <= {en_low_meta, ~en};
 
-    assign start = en_sync & ~en_last & ~busy;
+    always_ff @(negedge clk or negedge reset_sync)
+        if (!reset_sync) {cont_sync, cont_meta} <= 2'b00;
+        else             {cont_sync, cont_meta} <= {cont_meta, cont};
+
+    // A rise of en is taken from the first flop, which has half a period to
+    // settle, so cycle 0 is the first rising edge after the falling edge that
+    // sees en.
+    assign request = (en_low_sync & ~en_low_meta) | cont_sync;
+    assign start   = request & ~awake;
 
     // ---- gated clocks ----
-    assign core_gate = start | busy;
+    assign core_gate = start | awake | busy;
     sky130_fd_sc_hd__dlclkp_1 core_clock_gate (.CLK(clk), .GATE(core_gate), .GCLK(core_clk));
 
-    // A pending range change holds the strobe off so that the taps settle first.
-    assign strobe_gate = strobe_enable & (~cont_sync | (range_sample == fine));
-    sky130_fd_sc_hd__dlclkp_4 strobe_clock_gate (.CLK(clk), .GATE(strobe_gate), .GCLK(strobe_clk));
+    sky130_fd_sc_hd__dlclkp_4 strobe_clock_gate (.CLK(clk), .GATE(strobe_enable), .GCLK(strobe_clk));
 
     // The gate's latch holds an unknown level until its first low half, so reset masks it.
     assign strobe = strobe_clk & reset_sync;
@@ -66,58 +76,65 @@ module ctrl (
     // ---- sequence ----
     always_ff @(posedge core_clk or negedge reset_sync)
         if (!reset_sync) begin
+            awake         <= 1'b0;
             busy          <= 1'b0;
             step          <= '0;
             fine          <= 1'b0;
-            range_sample  <= 1'b0;
-            cont_meta     <= 1'b0;
-            cont_sync     <= 1'b0;
+            range_meta    <= 1'b0;
+            range_sync    <= 1'b0;
             strobe_enable <= 1'b0;
-            strobed       <= 1'b0;
+            stable        <= 1'b0;
             code          <= '0;
-            valid         <= 1'b0;
+            range_q       <= 1'b0;
         end else begin
-            range_sample <= range;
-            {cont_sync, cont_meta} <= {cont_meta, cont};
-            strobed <= strobe_gate;
+            {range_sync, range_meta} <= {range_meta, range};
 
-            if (!busy) begin
+            if (start) begin
                 // cycle 0
-                busy      <= 1'b1;
-                step      <= 3'd1;
-                fine      <= range;
-                valid     <= 1'b0;
-                cont_meta <= cont;
-                cont_sync <= cont;
+                awake  <= 1'b1;
+                busy   <= 1'b1;
+                step   <= 3'd1;
+                fine   <= range;
+                stable <= 1'b0;
+            end else if (!awake) begin
+                // the edge after the last code
+                busy <= 1'b0;
             end else if (step != CAPTURE) begin
                 step <= step + 3'd1;
                 if (step == STROBE_SET) strobe_enable <= 1'b1;
-                if (step == CAPTURE - 3'd1 && !cont_sync) strobe_enable <= 1'b0;
-            end else if (cont_sync && range_sample != fine) begin
-                // New range: the comparator tails slew with the taps, so the
-                // sequence restarts from cycle 1 as after a wake.
-                fine          <= range_sample;
-                valid         <= 1'b0;
-                step          <= 3'd1;
-                strobe_enable <= 1'b0;
+                // The strobe of this high half is the last unless cont holds and the range stays.
+                if (step == STROBE) strobe_enable <= cont_sync & (range_sync == fine);
             end else begin
-                if (strobed) begin
-                    code  <= ones;
-                    valid <= 1'b1;
-                end
-                if (!cont_sync) begin
-                    busy          <= 1'b0;
-                    step          <= '0;
-                    strobe_enable <= 1'b0;
-                end else if (!cont_meta) begin
-                    // leaving cont: one more strobe is in flight, captured at the next edge
-                    cont_sync     <= 1'b0;
-                    strobe_enable <= 1'b0;
+                code    <= ones;
+                range_q <= fine;
+                stable  <= 1'b1;
+                if (strobe_enable) begin
+                    // cont: a strobe is under way, registered at the next edge
+                    strobe_enable <= cont_sync & (range_sync == fine);
+                end else if (cont_sync && range_sync != fine) begin
+                    // New range: the comparator tails slew with the taps, so the
+                    // sequence restarts from cycle 1 as after a wake.
+                    fine <= range_sync;
+                    step <= 3'd1;
+                end else if (cont_sync) begin
+                    strobe_enable <= 1'b1;
+                    step          <= STROBE;
+                end else begin
+                    awake <= 1'b0;
+                    step  <= '0;
                 end
             end
         end
 
-    assign wake    = busy;
-    assign range_q = fine;
+    // The decisions of a strobe are counted before the falling edge, so valid
+    // falls there when the next edge will change code or range_q, and rises
+    // half a period after the change.
+    assign changing = (step == CAPTURE) & ((ones != code) | (fine != range_q));
+
+    always_ff @(negedge core_clk or negedge reset_sync)
+        if (!reset_sync) valid <= 1'b0;
+        else             valid <= stable & ~changing;
+
+    assign wake = awake;
 
 endmodule

@@ -245,7 +245,8 @@ def test_missing_or_garbled_strobe_set_fails(declaration):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("assign wake    = busy;", "assign wake    = busy | start;"),
+    ("assign wake = awake;", "assign wake = awake | start;"),
+    ("assign wake = awake;", "assign wake = busy;"),
     ("if (step == STROBE_SET) strobe_enable <= 1'b1;", "if (step == CAPTURE - 3'd2) strobe_enable <= 1'b1;"),
 ])
 def test_another_sequence_fails(old, new):

@@ -57,7 +57,8 @@ def test_each_kind_of_wrong_counts_once():
     planned = [(0, 15), (0, 3), (1, 12), (0, 8)]
     read = [(0, 15), (0, 2), (0, 12), (0, 8)]
     assert post_codes.evaluate(wave_of(read), plan_of(planned), VDD)["code_errors"] == 2
-    assert post_codes.evaluate(wave_of(planned, valid=0), plan_of(planned), VDD)["code_errors"] == 4
+    # valid stays low in cont while every strobe changes the code, so it is not judged
+    assert post_codes.evaluate(wave_of(planned, valid=0), plan_of(planned), VDD)["code_errors"] == 0
 
 
 def test_bit_order_is_not_swapped():

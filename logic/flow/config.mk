@@ -26,10 +26,22 @@ export PLACE_DENSITY    = 0.50
 # The placer otherwise buffers the ports with clock delay cells.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
+# ---- clock tree ----
+# The stock arguments and -no_insertion_delay. With insertion delay on, the
+# builder counts the clock gates as macro sinks and balances the en
+# synchroniser against them with delay buffers on clk, which toggle asleep.
+export CTS_ARGS    = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+export PRE_CTS_TCL = $(DESIGN_DIR)/pre_cts.tcl
+
 # ---- timing repair ----
+# dlygate4sd3_1 draws about 70 nA at ss and 0 C in the kit's ngspice models
+# (its 0.42 by 0.5 um HVT pfets), ten thousand times a buf_2, so the hold
+# buffers come from the other delay cells.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
+
 # The tree's own repair is skipped. post_cts.tcl reads the SDC again with the
 # tree built, so that the port budgets follow it, and repairs then.
-export HOLD_SLACK_MARGIN      = 0.1
+export HOLD_SLACK_MARGIN      = 0.35
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
 export CTRL_SDC               = $(DESIGN_DIR)/constraint.sdc

@@ -17,8 +17,11 @@ set inputs  [get_ports {rst_n en range cont q[*]}]
 set outputs [get_ports {code[*] range_q valid busy}]
 set bank    [get_ports {wake fine strobe}]
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set_load 0.01 $outputs
+# The pins are timed with 0.5 ns transitions in and 20 fF loads out. q1 to
+# q15 come from the comparators' latches.
+set_input_transition 0.5 [get_ports {clk rst_n en range cont}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {q[*]}]
+set_load 0.02 $outputs
 # wake, fine and strobe drive the buffer, the ladder's selectors and the
 # comparator bank, with routes of up to 300 um
 set_load 0.05 $bank

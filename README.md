@@ -72,17 +72,16 @@ The top level `backuprailgauge` (cells/backuprailgauge.spice) has the ports list
 | vin           | input     | rail through a divider of about 100 kOhm                                       |
 | clk           | input     | 1 MHz clock, free-running                                                      |
 | rst_n         | input     | asynchronous reset, active low, released on the clock                          |
-| en            | input     | a rising edge starts one conversion; edges while busy are ignored              |
+| en            | input     | a rise, sampled on the falling clock edge, starts one conversion               |
 | range         | input     | 0 for the full range (0 to vtop), 1 for the fine range (vtop/2 to vtop)        |
-| cont          | input     | 1 holds the converter awake and registers a code at every clock edge           |
+| cont          | input     | 1 wakes the converter or keeps it awake, with a code at every clock edge       |
 | code0 .. code3| output    | code, code0 the least significant bit                                          |
-| range_q       | output    | range of the conversion under way or of the code shown                         |
-| valid         | output    | falls at cycle 0 of a conversion, with range_q, and rises with the new code     |
-| busy          | output    | high from cycle 0 until the code is registered                                 |
+| range_q       | output    | range of the code shown                                                        |
+| valid         | output    | low for half a clock period before and after every change of the code          |
+| busy          | output    | high from cycle 0 until the edge after the last code                           |
 
-A conversion takes eight clock cycles from `en` (cycle 0 is the third rising edge after it). The controller must
-wait for the rising edge of `valid` after raising `en`, because `valid` stays high from the previous conversion
-until cycle 0. In `cont` a change of `range` drops `valid` for five cycles while the taps and the comparators settle.
+A conversion takes six to seven clock periods from `en` to `valid`. The rules for en, range and cont, the way to
+read a code on another clock and the timing at every digital pin are given in the datasheet (sections 2 and 4).
 
 ## 3 Cells and configurations
 
@@ -139,14 +138,13 @@ make demo    # the whole-converter bench at tt, core extracted, about 6 CPU-minu
 make test    # unit tests, every configuration in signoff/ side by side, then signoff/pending (what CI runs)
 ```
 
-Both first build what they need: the venv, the control's gate netlist (`make logic`) and the drawn cells' GDS
-(`make layout`). `make demo` prints the whole bench's figures (code errors, enable to valid, vtop, currents and
+Both first build what they need: the venv, the control's synthesised and routed netlists (`make logic`, which
+runs the stock OpenROAD flow in about two CPU-minutes) and the drawn cells' GDS (`make layout`). `make demo` prints the whole bench's figures (code errors, enable to valid, vtop, currents and
 energy). `make test` is the whole sign-off (its run times are in the layout notes, section 8.1) and ends non-zero
 when a unit test or a configuration fails.
 
 For daily work, `make quick` runs the unit tests and the buffer bench at tt into `build/quick`, and `make unit` the
-unit tests alone. Like `signoff sim`, `make quick` ends non-zero when a row of its bench misses, as
-buffer_strobe_margin does while it is pending. One bench at one corner is run with
+unit tests alone. Like `signoff sim`, `make quick` ends non-zero when a row of its bench misses. One bench at one corner is run with
 `signoff sim signoff/backuprailgauge.toml BENCH --corner tt --out build/NAME`.
 
 The following targets are not run by CI.
@@ -154,6 +152,7 @@ The following targets are not run by CI.
 | Target              | Does                                                                                 |
 |---------------------|--------------------------------------------------------------------------------------|
 | `make flow`         | places and routes the control with the stock OpenROAD flow into `build/flow`         |
+| `make logic-routed` | the control's logic bench on the routed netlist that `make logic` writes             |
 | `make plots`        | writes the layout views into doc/plots                                               |
 | `make -j5 datasheet-runs`, `make curves` | makes the runs behind the datasheet's curves, then draws them and prints the figures it quotes |
 | `make crossings`    | each block's shortest bench at the crossing corners                                  |
