@@ -115,7 +115,7 @@ tables: $(READY)
 	$(PYTHON) sizing/gmid.py
 
 # ---- demonstration and daily work -------------------------------------------
-# The whole-converter bench at tt, two conversions from sleep (about 6 CPU-minutes)
+# The whole-converter bench at tt, two conversions from sleep (about 12 CPU-minutes)
 demo: logic layout
 	$(SIM) whole --corner tt --samples 0
 

@@ -14,9 +14,9 @@ half in 16 codes of half the size. The rail reaches the input through the harves
 The supply is 1.62 to 1.98 V and the temperature 0 to 70 C. There is no trim.
 
 Unless a table names another run, every figure below comes from the clean-clone CI run of the current design
-(``bash .ci/run`` at 26a03b0) with the core extracted. "Core extracted" means that bg_core, bg_startup and ref_buf
-were simulated as extracted from their drawn layout, and the ladder, the comparators and the control's gate
-netlist as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff,
+(``bash .ci/run`` at c5a92b2) with the core extracted. "Core extracted" means that bg_core, bg_startup and ref_buf
+were simulated as extracted from their drawn layout, and the ladder, the comparators and the control's routed
+gate netlist as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff,
 1.98 V, 70 C, low R and C). Earlier runs and designs are recorded in the layout notes (section 8), not here.
 
 1 Block diagram
@@ -129,7 +129,8 @@ Same, two mismatch samples (codes)            0, 0                          0
 .. image:: plots/transfer.png
 
 *Code against vin at tt. The staircase is the model's, with the parameters fitted by the model bench at tt; the
-points are the codes read by the codes bench at the 16 centres of each range (core extracted).*
+points are the codes read by the codes bench at the 16 centres of each range (core extracted), from the CI run of
+26a03b0. The codes bench of c5a92b2 read the same codes.*
 
 4 Timing
 --------
@@ -207,17 +208,18 @@ the same window as the average, times vdd, less the asleep current over that tim
 ================================= ========= ========= ========= ==============
 Current                           tt        ss_cold   ff_hot    Limit
 ================================= ========= ========= ========= ==============
-Asleep, bandgap running (uA)      0.308     0.260     0.407     1.5 (0.8)
-Averaged, en to sleep (uA)        7.70      5.70      10.30     10 (tt)
-Awake, wake high (uA)             12.69     9.75      16.92
-One conversion, above asleep (pJ) 114.0     79.1      166.5
-Window of the average (us)        8.56
+Asleep, bandgap running (uA)      0.352     0.298     0.458     1.5 (0.8)
+Averaged, en to sleep (uA)        9.27      7.62      12.19     10 (tt)
+Awake, wake high (uA)             13.19     10.09     17.43
+One conversion, above asleep (pJ) 120.1     83.0      173.8
+Window of the average (us)        7.48
 ================================= ========= ========= ========= ==============
 
 .. image:: plots/supply_current.png
 
-*Supply current over a full-range conversion from sleep, whole bench at tt, core extracted. The grey lines mark en
-and the return to sleep.*
+*Supply current over a full-range conversion from sleep, whole bench at tt, core extracted, from the CI run of
+26a03b0, before the control's rework, whose conversion starts one period sooner after en. It has not been redrawn
+from the run of c5a92b2. The grey lines mark en and the return to sleep.*
 
 6 Reference and full scale
 --------------------------
@@ -235,8 +237,8 @@ vtop TC, box over 0 to 70 C, worst supply (tc), ppm/C       21.9      22.9      
 vref line, 1.62 to 1.98 V (vref), mV/V                      0.77                          1 (aim)
 vtop line, 1.62 to 1.98 V (tc), mV/V                        3.80      4.22      3.62      2 (aim)
 vref sigma, 30 mismatch samples (vref), mV                  3.50                          10
-vref excursion during a conversion (whole), mV              3.44      2.31      5.10      1 (aim)
-vref at the strobe from its value at en (whole), mV         +0.12     -0.13     +0.30     0.3 (aim)
+vref excursion during a conversion (whole), mV              4.72      3.75      5.79      1 (aim)
+vref at the strobe from its value at en (whole), mV         -0.10     -0.13     +0.23     0.3 (aim)
 vtop spread, 5 mismatch samples (codes), mV (1)             1222.7 to 1235.8
 =========================================================== ========= ========= ========= =========
 
@@ -245,9 +247,11 @@ vtop spread, 5 mismatch samples (codes), mV (1)             1222.7 to 1235.8
 The ladder top's TC and line regulation miss their aims at every corner, as the reference buffer and ladder design
 notes (sections 10, 12 and 17) record. Both rose when the start mirror of the buffer became LVT and again when the
 ladder was cut to 1.4 MOhm for the wake, which gives the ladder a larger share of the buffer's tail. The reference
-sigma is an estimate from 30 samples. vref dips by the excursion given above about a microsecond after wake,
-because the buffer's input pair takes its charge before the returning device gives it back, and it is back within
-0.30 mV of its value at en by the strobe. The excursion is above the 1 mV once aimed at, because vref's capacitor
+sigma is an estimate from 30 samples. vref dips about a microsecond after wake, because the buffer's input pair
+takes its charge before the returning device gives it back, and it is back within 0.23 mV of its value at en by
+the strobe. In the CI run of c5a92b2 the largest dip of each conversion came instead as wake fell at cycle 5,
+after the strobe, and it was 0.7 to 1.4 mV larger than the dip after wake in the run of 26a03b0. Its cause has
+not been traced yet. The excursion is above the 1 mV once aimed at, because vref's capacitor
 was cut to 2.05 pF for the start-up.
 
 .. image:: plots/reference_drift.png
@@ -359,10 +363,10 @@ Figure                                      Value      Limit
 =========================================== ========== =============
 Detailed-route violations                   0          0
 Derate, %                                   5          at least 5
-Setup slack, slow corner (ss, 100 C), ns    793.67     at least 0
-Hold slack, slow corner, ns                 0.530      at least 0
-Setup slack, fast corner (ff, -40 C), ns    798.02     at least 0
-Hold slack, fast corner, ns                 0.102      at least 0
+Setup slack, slow corner (ss, 100 C), ns    293.35     at least 0
+Hold slack, slow corner, ns                 1.068      at least 0
+Setup slack, fast corner (ff, -40 C), ns    297.99     at least 0
+Hold slack, fast corner, ns                 0.341      at least 0
 =========================================== ========== =============
 
 10 Area
@@ -380,11 +384,11 @@ Cell              Area, um2          Source
 bg_core           68 959             drawn (CELL.area_um2)
 bg_startup        175                drawn (CELL.area_um2)
 ref_buf           7 478              drawn (CELL.area_um2)
-ctrl              4 733              die of the stock flow's routed block
+ctrl              5 502              die of the stock flow's routed block
 ladder            6 100 to 19 200    estimate
 comp_p, 8 of them 34 200 to 107 700  estimate
 comp_n, 7 of them 32 800 to 103 300  estimate
-Total             154 000 to 312 000 drawn and estimates
+Total             155 000 to 312 000 drawn and estimates
 ================= ================== ====================================
 
 .. image:: plots/bg_core.png

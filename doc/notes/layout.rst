@@ -411,6 +411,9 @@ same, second run      37.6       216        codes mismatch row ahead of the offs
 e244348               20.0       102        same design, make test on a fresh machine
 26a03b0               19.7       99.1       wake and overload repairs, every configuration
                                             SIGNOFF PASS
+c5a92b2               42.7       217.8      control reworked, routed control in the whole
+                                            and codes benches, every configuration
+                                            SIGNOFF PASS
 ===================== ========== ========== ==============================================
 
 In the run of 49f615b's design the converter's three planted faults were
@@ -430,6 +433,14 @@ planted fault was caught: the converter's three, bg_core's two (one by LVS
 and one by the row core_vref) and bg_startup's. The figures of the README and
 the datasheet are those of the run at 247e874, since 3f58de9 changed no
 source of the design.
+
+The run of c5a92b2 took more than twice the CPU time of 26a03b0, because the whole and codes benches simulate the
+routed control, which holds about twice the transistors of the synthesised netlist. Each codes run took 25 to 27
+minutes (five runs, about 131 CPU-minutes) and each whole run 15 minutes, against about 14 and 6 minutes before.
+In a 5 us run of the codes deck at tt, cut short by hand, the transient analysis took 1.6 times as long with the
+routed netlist as with the synthesised one, and the work before it, mostly the operating point's gmin stepping,
+about twice as long (245 s against 116 s). The run is over the
+30 minutes aimed at and stays on the pending list (ci_time). On 2 cores it would take about 110 minutes.
 
 In the run of 26a03b0 every configuration ended SIGNOFF PASS. The stretch
 rows of the ladder top's TC and line regulation were missed and printed as

@@ -23,16 +23,16 @@ Supply is 1.62 to 1.98 V and temperature 0 to 70 C. There is no trim.
 ## 1 Results
 
 The sign-off rows of the current design are given in the following table, from its clean-clone CI run
-(`bash .ci/run` at 26a03b0). bg_core, bg_startup and ref_buf run as extracted from their layout, and the ladder,
-the comparators and the control's gate netlist as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+(`bash .ci/run` at c5a92b2). bg_core, bg_startup and ref_buf run as extracted from their layout, and the ladder,
+the comparators and the control's routed gate netlist as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). Rows that the specification sets at typical
 alone show only tt, and tc gives the worst of its three supplies.
 
 | Row (bench)                                   | Limit         | tt           | ss_cold    | ff_hot     |
 |-----------------------------------------------|---------------|--------------|------------|------------|
-| Asleep current (whole), uA                    | 1.5 (0.8)     | 0.308        |            |            |
-| Average current, en to sleep (whole), uA      | 10            | 7.70         |            |            |
-| Enable to valid code (whole), us              | 10            | 7.98         | 7.98       | 7.98       |
+| Asleep current (whole), uA                    | 1.5 (0.8)     | 0.352        |            |            |
+| Average current, en to sleep (whole), uA      | 10            | 9.27         |            |            |
+| Enable to valid code (whole), us              | 10            | 6.48         | 6.48       | 6.48       |
 | Wrong codes, two conversions (whole)          | 0             | 0            | 0          | 0          |
 | Wrong codes, 32 centres and 4 outside (codes) | 0             | 0            | 0          | 0          |
 | Same, two mismatch samples (codes)            | 0, own row    | 0, 0         |            |            |
@@ -50,14 +50,15 @@ alone show only tt, and tc gives the worst of its three supplies.
 | Fine-range DNL yield (model)                  | at least 0.95 | 0.9990       | 0.9986     | 0.9990     |
 | Model ladder top against transistors, mV (1)  | 2             | 0.0036       | 0.0001     | 0.0001     |
 | Route violations, control (flow)              | 0             | 0            |            |            |
-| Setup slack, slow and fast (flow), ns         | at least 0    | 793.7, 798.0 |            |            |
-| Hold slack, slow and fast (flow), ns          | at least 0    | 0.530, 0.102 |            |            |
+| Setup slack, slow and fast (flow), ns         | at least 0    | 293.3, 298.0 |            |            |
+| Hold slack, slow and fast (flow), ns          | at least 0    | 1.068, 0.341 |            |            |
 
 (1) Met as computed, but the comparison cannot fail yet (design review R31, open).
 
 The converter's configuration and those of bg_core, bg_startup and ref_buf end SIGNOFF PASS, and every planted
 fault is caught. The stretch rows of the ladder top's TC and line regulation are unmet and are listed in
-`signoff/pending` with the cells not drawn yet. The datasheet, doc/datasheet.rst, gives these figures with their
+`signoff/pending` with the cells not drawn yet and the CI run time, which is over its 30-minute aim since the
+converter's benches simulate the routed control. The datasheet, doc/datasheet.rst, gives these figures with their
 conditions, together with the ranges, timing, currents, areas, curves, the grid of 40 corners and the figures that
 no row holds. Earlier runs, their times and the figures of earlier designs are kept in the layout notes
 (doc/notes/layout.rst, section 8).
@@ -134,7 +135,7 @@ not met yet stand in `signoff/pending` with their reasons and make the verdict S
 Two commands cover a fresh clone, with nothing installed by hand.
 
 ```
-make demo    # the whole-converter bench at tt, core extracted, about 6 CPU-minutes
+make demo    # the whole-converter bench at tt, core extracted, about 12 CPU-minutes
 make test    # unit tests, every configuration in signoff/ side by side, then signoff/pending (what CI runs)
 ```
 
