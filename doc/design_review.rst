@@ -298,7 +298,7 @@ the rework of the model.
      - Hold slack at the fast corner is 0.10 ns, the flow's repair margin.
      - Risk of a runt strobe
      - The flow repairs hold with a 0.35 ns margin (``HOLD_SLACK_MARGIN``) and keeps the 5 % derate. The worst
-       hold slack is 1.137 ns at the slow corner and 0.353 ns at the fast corner (control notes, section 9).
+       hold slack is 1.068 ns at the slow corner and 0.341 ns at the fast corner (control notes, section 9).
      - flow bench (rows of the logic's slack at slow and fast) in CI.
    * - R33
      - In ref_buf vin ran beside fb (7.4 fF, the largest coupling on vin), and fb swings 0 to 1.23 V at every
