@@ -414,6 +414,8 @@ e244348               20.0       102        same design, make test on a fresh ma
 c5a92b2               42.7       217.8      control reworked, routed control in the whole
                                             and codes benches, every configuration
                                             SIGNOFF PASS
+196a2cf               37.1       194.8      same design, figures and the ci_time row,
+                                            every configuration SIGNOFF PASS
 ===================== ========== ========== ==============================================
 
 In the run of 49f615b's design the converter's three planted faults were
