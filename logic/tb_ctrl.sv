@@ -365,6 +365,28 @@ module tb_ctrl;
         if (!risen) fail(K_TIMEOUT, "no wake with cont and en");
     endtask
 
+    // A continuous wake in the full range, then a change to the fine range 9 edges in, at
+    // an offset that moves with the phase index; cycle_zero is the restart's edge.
+    task automatic start_range_restart(input int p);
+        bit ok;
+        range = 1'b0;
+        start_cont(ok);
+        en = 1'b0;
+        after_edge(9, 20.0 + 37.0 * p);
+        range = 1'b1;
+        wait_fine(1'b1, 10 * PERIOD, ok);
+        if (!ok) fail(K_TIMEOUT, "no restart after the range change");
+    endtask
+
+    // Sleep after cont fell, with no more than CODES_AFTER strobes on the way.
+    task automatic sleep_counting_codes();
+        int strobes_at;
+        strobes_at = strobes;
+        go_asleep("after cont fell");
+        if (strobes - strobes_at > CODES_AFTER)
+            fail(K_CHECK, $sformatf("%0d strobes after cont fell", strobes - strobes_at));
+    endtask
+
     // Waits in cont for a range change to reach fine; cycle_zero is its edge.
     task automatic wait_fine(input logic level, input real limit, output bit changed);
         real give_up;
@@ -475,7 +497,7 @@ module tb_ctrl;
     localparam int PHASES = 4;
     real phase [PHASES] = '{0.02, 0.3, 0.6, 0.97};
 
-    int  sleep_strobes, strobes_at, value;
+    int  sleep_strobes;
     bit  ok, found;
     real t_mark;
 
@@ -672,10 +694,7 @@ module tb_ctrl;
                 wait_until(cycle_zero + (k + phase[p]) * PERIOD);
                 cont = 1'b0;
                 en = 1'b0;
-                strobes_at = strobes;
-                go_asleep("after cont fell");
-                if (strobes - strobes_at > CODES_AFTER)
-                    fail(K_CHECK, $sformatf("%0d strobes after cont fell", strobes - strobes_at));
+                sleep_counting_codes();
             end
 
         // cont falling in each cycle of the restart after a range change
@@ -683,19 +702,10 @@ module tb_ctrl;
         for (int k = 0; k <= 7; k++)
             for (int p = 0; p < PHASES; p++) begin
                 begin_case($sformatf("cycle %0d + %0.2f", k, phase[p]));
-                range = 1'b0;
-                start_cont(ok);
-                en = 1'b0;
-                after_edge(9, 20.0 + 37.0 * p);
-                range = 1'b1;
-                wait_fine(1'b1, 10 * PERIOD, ok);
-                if (!ok) fail(K_TIMEOUT, "no restart after the range change");
+                start_range_restart(p);
                 wait_until(cycle_zero + (k + phase[p]) * PERIOD);
                 cont = 1'b0;
-                strobes_at = strobes;
-                go_asleep("after cont fell");
-                if (strobes - strobes_at > CODES_AFTER)
-                    fail(K_CHECK, $sformatf("%0d strobes after cont fell", strobes - strobes_at));
+                sleep_counting_codes();
                 range = 1'b0;
             end
 
@@ -704,13 +714,7 @@ module tb_ctrl;
         for (int k = 0; k <= 7; k++)
             for (int p = 0; p < PHASES; p++) begin
                 begin_case($sformatf("cycle %0d + %0.2f", k, phase[p]));
-                range = 1'b0;
-                start_cont(ok);
-                en = 1'b0;
-                after_edge(9, 20.0 + 37.0 * p);
-                range = 1'b1;
-                wait_fine(1'b1, 10 * PERIOD, ok);
-                if (!ok) fail(K_TIMEOUT, "no restart after the range change");
+                start_range_restart(p);
                 wait_until(cycle_zero + (k + phase[p]) * PERIOD);
                 cont = 1'b0;
                 #(1.5 * PERIOD);
@@ -758,13 +762,7 @@ module tb_ctrl;
         for (int k = 0; k <= 7; k++)
             for (int p = 0; p < PHASES; p++) begin
                 begin_case($sformatf("cycle %0d + %0.2f", k, phase[p]));
-                range = 1'b0;
-                start_cont(ok);
-                en = 1'b0;
-                after_edge(9, 20.0 + 37.0 * p);
-                range = 1'b1;
-                wait_fine(1'b1, 10 * PERIOD, ok);
-                if (!ok) fail(K_TIMEOUT, "no restart after the range change");
+                start_range_restart(p);
                 wait_until(cycle_zero + (k + phase[p]) * PERIOD);
                 range = 1'b0;
                 t_mark = $realtime;

@@ -261,7 +261,8 @@ valid within 8 us, so the rise is taken from the first flop and the third flop i
 A first version sampled en and cont on the rising edge and used the request in the data of the core flops.
 request then changed a flop delay after the same edge at which the core flops, clocked through the gate's delay,
 sampled it. The routed netlist met hold only through the flow's hold buffers, and the whole bench on the
-synthesised netlist, which has none, lost the first en rise at ff_hot (wake never rose). Both synchronisers now
+synthesised netlist, which has none, lost the first en rise at ff_hot (wake never rose; ``signoff sim`` whole at
+tt, ss_cold and ff_hot with the core extracted and the synthesised control in place of the routed one). Both synchronisers now
 take the falling edge, so request is steady for half a period on each side of every rising edge, and the first
 flop has half a period, less a few gate delays, to settle before the core flops and the clock gate's latch
 sample it. At 1 MHz that leaves no practical risk of metastability. Enable to valid is 6.0 to 7.0 us, depending
@@ -351,8 +352,9 @@ control's logic/netlist_spice.py.
 
 The flow repaired hold with a margin of 0.1 ns, and the worst hold slack at the fast corner was 0.10 ns, on the
 enable of the strobe clock gate. ``HOLD_SLACK_MARGIN`` is now 0.35 ns, and the 5 % derate is kept. The repair
-inserted 29 delay cells in the last run. Worst slacks from the flow bench's OpenSTA runs on the routed netlist with the
-OpenRCX parasitics are given in the following table.
+inserted 29 delay cells in the CI run of c5a92b2. The worst slacks from the flow bench's OpenSTA runs on the routed
+netlist with the OpenRCX parasitics are given in the following table, for d7acdc2 from a run of ``make flow`` on
+that commit and for this control from the CI run of c5a92b2.
 
 .. list-table::
    :header-rows: 1
