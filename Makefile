@@ -148,14 +148,14 @@ crossings: logic layout
 	$(PYTHON) signoff/outside/table.py build/crossings
 
 # ---- corner grid (outside CI) -------------------------------------------------
-# The forty corners of signoff/outside/grid.toml for the start-up, the core
-# loop, the buffer's wake and the latch decisions, one bench at a time. tc
-# sweeps supply and temperature itself, so it runs at the ten process and
-# R-and-C pairs alone.
+# The forty corners of signoff/outside/grid.toml for the start-up from 0 V and
+# after a supply dropout, the core loop, the buffer's wake and the latch
+# decisions, one bench at a time. tc sweeps supply and temperature itself, so it
+# runs at the ten process and R-and-C pairs alone.
 GRID_FILE    := signoff/outside/grid.toml
 GRID_CORNERS  = $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('$(GRID_FILE)', 'rb'))['corner']))")
 GRID_TC       = $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('$(GRID_FILE)', 'rb'))['corner'] if c['name'].endswith(('_lv_cold_rclow', '_lv_cold_rchigh'))))")
-GRID_BENCHES := startup loop buffer latch tc
+GRID_BENCHES := startup dropout loop buffer latch tc
 
 grid: logic layout
 	mkdir -p build/grid

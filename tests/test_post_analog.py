@@ -205,6 +205,67 @@ def test_startup_refuses_another_runs_plan_or_a_short_transient():
         post_startup.evaluate(startup_wave(1.24, window=1000 * US), startup_plan(), 1e-6)
 
 
+# ---- dropout -----------------------------------------------------------------
+
+DROPOUT_PLAN = {"fall": [[20e-6]], "ramp": [[1e-6]], "hold": [[20e-6]], "window": [[2e-3]]}
+BACK = 42 * US
+
+
+def dropout_wave(final=1.24, before=1.24, tau=50 * US, low=0.4, window=2000 * US):
+    time = [k * 0.5 * US for k in range(round((BACK + window) / (0.5 * US)) + 1)]
+    vref = []
+    for t in time:
+        if t <= 20 * US:
+            vref.append(before)
+        elif t < 21 * US:
+            vref.append(before + (low - before) * (t - 20 * US) / US)
+        elif t < BACK:
+            vref.append(low)
+        else:
+            vref.append(final + (low - final) * math.exp(-(t - BACK) / tau))
+    return {"time": time, "v(vref)": vref}
+
+
+def test_dropout_settles_like_its_exponential_from_the_return():
+    results = post_startup.evaluate_dropout(dropout_wave(), DROPOUT_PLAN)
+    assert results["settle_us"] == pytest.approx(50 * math.log(840), abs=0.5)
+    assert results["before_mv"] == pytest.approx(1240, abs=0.01)
+    slower = post_startup.evaluate_dropout(dropout_wave(tau=100 * US), DROPOUT_PLAN)
+    assert slower["settle_us"] == pytest.approx(2 * results["settle_us"], rel=0.01)
+
+
+@pytest.mark.parametrize("final", [0.5, 1.245, 1.235])
+def test_dropout_that_ends_away_from_the_settled_reference_reports_the_whole_window(final):
+    assert post_startup.evaluate_dropout(dropout_wave(final=final), DROPOUT_PLAN)["settle_us"] == pytest.approx(2000)
+
+
+def test_dropout_refuses_a_core_that_had_not_started_a_short_run_or_a_plan_without_its_hold():
+    with pytest.raises(MeasureError):
+        post_startup.evaluate_dropout(dropout_wave(before=0.5, final=0.5), DROPOUT_PLAN)
+    with pytest.raises(MeasureError):
+        post_startup.evaluate_dropout(dropout_wave(window=1000 * US), DROPOUT_PLAN)
+    plan = {key: value for key, value in DROPOUT_PLAN.items() if key != "hold"}
+    with pytest.raises(MeasureError):
+        post_startup.evaluate_dropout(dropout_wave(), plan)
+
+
+def test_dropout_script_prints_its_figures_and_fails_without_its_files(tmp_path):
+    write_wave(tmp_path / "dropout_wave.txt", dropout_wave(), "time")
+    write_plan(tmp_path / "dropout_plan.txt", DROPOUT_PLAN)
+    settings = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, "benches/post_startup.py", "dropout"], cwd=ROOT, env=settings,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert sorted(line.split(" = ")[0] for line in done.stdout.splitlines()) == ["before_mv", "final_mv", "settle_us"]
+    (tmp_path / "dropout_plan.txt").unlink()
+    done = subprocess.run([sys.executable, "benches/post_startup.py", "dropout"], cwd=ROOT, env=settings,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    done = subprocess.run([sys.executable, "benches/post_startup.py", "drop"], cwd=ROOT, env=settings,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+
+
 def test_spice_numbers():
     assert post_startup.spice_number("1u") == pytest.approx(1e-6)
     assert post_startup.spice_number("1m") == pytest.approx(1e-3)

@@ -16,6 +16,7 @@ SHOWN = {
     "buffer":  ["phase_margin_deg", "settle_us", "strobe_margin_us", "slowest_tap_number", "slowest_range",
                 "vref_strobe_error_mv", "vtop_offset_mv"],
     "startup": ["settle_us"],
+    "dropout": ["settle_us", "final_mv"],
     "latch":   ["errors_p", "errors_n", "t_decide_p_ns", "t_decide_n_ns"],
     "offset":  ["offset_p_sigma_mv", "offset_n_sigma_mv"],
     "kick":    ["kick_p_mv", "kick_n_mv"],
