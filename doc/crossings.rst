@@ -648,3 +648,75 @@ g_fs_lv_cold_rchigh  vdd=1.62   9.3136  20.698       3.8901
 g_fs_lv_cold_rchigh  vdd=1.8    9.3098  20.258       3.8901
 g_fs_lv_cold_rchigh  vdd=1.98   9.3478  19.393       3.8901
 ===================  =========  ======  ===========  ==================
+
+
+7 Start-up after a supply dropout
+---------------------------------
+
+The dropout bench (Bandgap design notes, section 11) was run at the 40 grid corners with ``signoff sim
+signoff/outside/grid.toml startup dropout --corner LIST -j 5``, and at the 20 corners at 0 C with ``--at
+tdrop=1u,2u,5u,100u,1m`` as well, on the start-up of that section (2026-12-24). bg_core,
+bg_startup and ref_buf are extracted, and the ladder and the comparators are schematics, without mismatch. ``make
+grid`` now runs the dropout bench at the 40 corners after the startup bench. The table below is written by
+``signoff/outside/table.py`` from the log of the 20 us run.
+
+The findings are the following.
+
+* vref comes back within 1 mV of its value before the dropout at every corner, in 245.8 to 364.8 us after a 20 us
+  dropout, slowest at g_ss_lv_cold_rchigh (ss_cold). Before the repair (0ce7f6c), vref rested at 500 to 511 mV at
+  g_tt, g_ss and g_sf at 1.62 V and 0 C and at g_sf_hv_cold with either R and C, and settled in 1743.9 us at
+  g_ff_lv_cold_rclow. The other 31 corners settled in 249 to 935 us.
+* After dropouts of 1, 2, 5, 100 and 1000 us the 100 runs at 0 C settle in 216.8 to 384.9 us. The slowest is
+  g_ss_lv_cold_rchigh after 1 us.
+* The start-up from 0 V settles in 264.3 to 354.1 us after the 1 us ramp and 22.7 to 228.1 us after the 1 ms ramp
+  (267.7 to 359.6 and 24.0 to 214.8 us before). The loop's least phase margin is 61.8 degrees, at
+  g_ss_hv_cold_rclow, and the reference TC 7.6 to 12.6 ppm/C. The buffer and latch benches were not run again.
+  At the three CI corners the settled vref and ibias moved by under 0.05 mV and 0.01 nA (vref bench).
+
+dropout
+~~~~~~~
+
+===================  =========  =========  ========
+corner               condition  settle_us  final_mv
+===================  =========  =========  ========
+g_tt_lv_cold_rclow              318.1      1238.2
+g_tt_lv_cold_rchigh             330.33     1240.4
+g_tt_lv_hot_rclow               266.08     1238.3
+g_tt_lv_hot_rchigh              319.18     1240.5
+g_tt_hv_cold_rclow              307.49     1238.5
+g_tt_hv_cold_rchigh             269.14     1240.7
+g_tt_hv_hot_rclow               295.45     1238.6
+g_tt_hv_hot_rchigh              253.15     1240.8
+g_ss_lv_cold_rclow              294.49     1239.3
+g_ss_lv_cold_rchigh             364.81     1241.6
+g_ss_lv_hot_rclow               273.02     1239.6
+g_ss_lv_hot_rchigh              324.98     1241.8
+g_ss_hv_cold_rclow              304.02     1239.6
+g_ss_hv_cold_rchigh             268.2      1241.9
+g_ss_hv_hot_rclow               294.31     1239.9
+g_ss_hv_hot_rchigh              255.66     1242.1
+g_ff_lv_cold_rclow              316.95     1237
+g_ff_lv_cold_rchigh             324.53     1239.2
+g_ff_lv_hot_rclow               259.73     1237
+g_ff_lv_hot_rchigh              315.52     1239.2
+g_ff_hv_cold_rclow              312.67     1237.2
+g_ff_hv_cold_rchigh             271.1      1239.5
+g_ff_hv_hot_rclow               298.16     1237.3
+g_ff_hv_hot_rchigh              252.23     1239.5
+g_sf_lv_cold_rclow              280.47     1235.6
+g_sf_lv_cold_rchigh             354.23     1237.8
+g_sf_lv_hot_rclow               263.84     1236.2
+g_sf_lv_hot_rchigh              311.39     1238.4
+g_sf_hv_cold_rclow              311.69     1235.9
+g_sf_hv_cold_rchigh             266.9      1238.1
+g_sf_hv_hot_rclow               292.67     1236.5
+g_sf_hv_hot_rchigh              245.76     1238.7
+g_fs_lv_cold_rclow              314.69     1239.1
+g_fs_lv_cold_rchigh             325.15     1241.4
+g_fs_lv_hot_rclow               266.91     1239.1
+g_fs_lv_hot_rchigh              325.27     1241.3
+g_fs_hv_cold_rclow              309.96     1239.4
+g_fs_hv_cold_rchigh             273.2      1241.7
+g_fs_hv_hot_rclow               300.9      1239.4
+g_fs_hv_hot_rchigh              261.19     1241.7
+===================  =========  =========  ========

@@ -514,3 +514,23 @@ the work named in their rows, and R55 is taken into the comparator repair.
      - Open, for the drawing and macro work: one budget in the plan with a share for each piece, the macro's
        rows at two corners, and the strobe's cycle read from the RTL by the buffer bench.
      - Open. Wall and CPU minutes of a measured two-core run in the closing notes of the drawing and the macro.
+
+9 Faults found after landing
+============================
+
+A fault found in a landed design is kept here with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R57
+     - A 20 us supply dropout left vref near 0.5 V, the OTA starved, at ss_cold and seven grid corners.
+     - Every code wrong
+     - A core-current replica gates the release, and a supply-return kick drives a second injector.
+     - core_dropout row, ``make grid``

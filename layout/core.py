@@ -244,20 +244,29 @@ def bg_startup(lib):
     cell = lib.new_cell("bg_startup")
     pfet, nfet = "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8"
 
-    # vref sense pfets and the pg clamp in one nwell, tap below
-    vdd_tap = tap(cell, 0, 0, 24.58, 0.41, "n")
+    # pfets in one nwell, tap below: the replica, the kick's coupling device
+    # and pull-up, the vref sense pair and the pg clamp
+    vdd_tap = tap(cell, -20.0, 0, 24.58, 0.41, "n")
+    xpr = mos(cell, -20.0, 1.0, 2.2, 4.4, "sky130_fd_pr__pfet_01v8")
+    xcp = mos(cell, -14.0, 1.0, 4, 4, "sky130_fd_pr__pfet_01v8")
+    xpg = mos(cell, -8.0, 1.0, 0.42, 1, pfet)
     xpd = mos(cell, 0, 1.0, 0.42, 20, pfet)
     xpu = mos(cell, 0, 2.6, 0.42, 20, pfet)
     xpc = mos(cell, 22.0, 1.0, 0.84, 2, "sky130_fd_pr__pfet_01v8_hvt")
-    rect(cell, "nwell", -0.2, -0.2, 24.78, 3.9)
+    rect(cell, "nwell", -20.2, -0.2, 24.78, 5.2)
 
-    # nfets, substrate tap below
+    # nfets in one row, substrate tap below
+    xnj = mos(cell, -36.0, -2.0, 0.42, 4, nfet)
+    xnk = mos(cell, -30.0, -2.0, 0.42, 8, nfet)
+    xnd = mos(cell, -20.0, -2.0, 0.42, 8, nfet)
+    xnc = mos(cell, -10.0, -2.0, 0.42, 8, nfet)
     xns = mos(cell, 0, -2.0, 0.42, 8, nfet)
     xni = mos(cell, 10.0, -2.0, 0.42, 4, nfet)
-    vss_tap = tap(cell, 0, -3.0, 14.58, -2.59, "p")
+    vss_tap = tap(cell, -36.0, -3.0, 14.58, -2.59, "p")
 
-    # vdd
-    rect(cell, "m1", xpd["s"][0], vdd_tap[1], xpd["s"][2], xpd["s"][3])
+    # vdd: diode source, replica source, both sides of the coupling device
+    for box in (xpd["s"], xpr["s"], xcp["s"], xcp["d"]):
+        rect(cell, "m1", box[0], vdd_tap[1], box[2], box[3])
 
     # top: diode gate, diode drain, pull-up source
     g = xpd["g"]
@@ -266,8 +275,22 @@ def bg_startup(lib):
     rect(cell, "m1", xpu["s"][0], g[1], xpu["s"][2], xpu["s"][3])
 
     # vss
-    for device in (xns, xni):
+    for device in (xnj, xnk, xnd, xnc, xni):
         rect(cell, "m1", device["s"][0], vss_tap[1], device["s"][2], device["s"][3])
+
+    # mid: the current sense's drain meets the vref sense's left side
+    rect(cell, "m1", xnc["d"][0], xnc["d"][1], xns["s"][2], xnc["d"][3])
+
+    # nd: diode drain and the gate row shared by release, diode and current
+    # sense, up on met2 to the replica's drain
+    rect(cell, "m1", xnd["d"][0], xnd["d"][1], xnd["d"][2], xnd["g"][3])
+    rect(cell, "m1", xnk["g"][0], xnk["g"][1], xnc["g"][0], xnk["g"][3])
+    xr = center(xpr["d"])[0]
+    yr = xpr["d"][1] + 0.5
+    yn_gate = center(xnd["g"])[1]
+    via(cell, xr, yr, "m1", "m2")
+    via(cell, xr, yn_gate, "m1", "m2")
+    vwire(cell, "m2", xr, yn_gate, yr, 0.3)
 
     # sense: pull-up drain, sense drain, injector gate
     xd, yd = center(xpu["d"])
@@ -280,29 +303,60 @@ def bg_startup(lib):
     hwire(cell, "m2", xs, xd, yg, 0.3)
     vwire(cell, "m2", xs, ys, yg, 0.3)
 
-    # vref: both gate rows
+    # vref: the sense gate rows, on to the clamp source and the kick pull-up's
+    # gate
     xv = 4.0
     yu, yn = center(xpu["g"])[1], center(xns["g"])[1]
     via(cell, xv, yu, "m1", "m2")
     via(cell, xv, yn, "m1", "m2")
     vwire(cell, "m2", xv, yn, yu, 0.3)
-
-    # vref over the sense riser to the clamp source
-    xc = center(xpc["s"])[0]
-    yc = center(xpc["s"])[1]
+    xc, yc = center(xpc["s"])
     hwire(cell, "m2", xv, xc, yu, 0.3)
     via(cell, xc, yc, "m1", "m2")
     vwire(cell, "m2", xc, yc, yu, 0.3)
+    xq, yq = center(xpg["g"])
+    hwire(cell, "m2", xq, xv, yu, 0.3)
+    via(cell, xq, yq, "m1", "m2")
+    vwire(cell, "m2", xq, yq, yu, 0.3)
 
-    # pg: clamp gate and drain, under the sense wire to the injector drain
+    # kick on met3, over the nd and vref wires: pull-up drain, coupling gate,
+    # release drain, second injector gate
+    xk, yk = center(xpg["d"])
+    xw, yw = xcp["g"][0] + 2.0, center(xcp["g"])[1]
+    xl, yl = center(xnk["d"])
+    xj, yj = center(xnj["g"])
+    ylane = yj + 0.3
+    via(cell, xk, yk, "m1", "m3")
+    via(cell, xw, yw, "m1", "m3")
+    via(cell, xl, yl, "m1", "m3")
+    via(cell, xj, yj, "m1", "m3")
+    vwire(cell, "m3", xk, ylane, yw, 0.3)
+    hwire(cell, "m3", xw, xk, yw, 0.3)
+    hwire(cell, "m3", xj, xk, ylane, 0.3)
+    vwire(cell, "m3", xl, yl, ylane, 0.3)
+    vwire(cell, "m3", xj, yj, ylane, 0.3)
+
+    # pg: clamp gate and drain, under the sense wire to the injector drain,
+    # and over the top to the replica's gate, the kick pull-up's source and
+    # the second injector's drain
     rect(cell, "m1", xpc["d"][0], xpc["d"][1], xpc["d"][2], xpc["g"][3])
     rect(cell, "m1", xpc["g"][0], xpc["g"][1], xpc["d"][2], xpc["g"][3])
     xp, yp = center(xpc["d"])
     xi, yi = center(xni["d"])
+    xt, yt = center(xpr["g"])
+    xf, yf = center(xpg["s"])
+    xo, yo = center(xnj["d"])
+    ytop = yw + 1.0
     via(cell, xp, yp, "m1", "m2")
     via(cell, xi, yi, "m1", "m2")
-    vwire(cell, "m2", xp, yi, yp, 0.3)
+    via(cell, xt, yt, "m1", "m2")
+    via(cell, xf, yf, "m1", "m2")
+    via(cell, xo, yo, "m1", "m2")
+    vwire(cell, "m2", xp, yi, ytop, 0.3)
     hwire(cell, "m2", xi, xp, yi, 0.3)
+    hwire(cell, "m2", xo, xp, ytop, 0.3)
+    for x, y in ((xt, yt), (xf, yf), (xo, yo)):
+        vwire(cell, "m2", x, y, ytop, 0.3)
 
     # ports
     label(cell, "m1", "vdd", *center(vdd_tap))

@@ -227,3 +227,98 @@ three times weaker injector (L=12, 370 to 388 us), xcc cut to 8.2 pF (395 to
 through a replica of the mirror unit (480 us before the clamp, against 479 us
 without it). What remains is the loop's own settling after the OTA's slew,
 with a unity-gain frequency of 2.0 to 2.7 kHz.
+
+11 Core left starved after a supply dropout
+-------------------------------------------
+
+The startup bench ramps the supply from 0 V with every node discharged, and no
+bench returned the supply after a dropout. The dropout bench (``benches/
+dropout.sp``) loads the core as the top level does, with ref_buf asleep, the
+ladder and the fifteen comparators, vin at 0.6 V through 100 kOhm and the
+control's outputs held low. It starts from the operating point at the corner's
+supply, drops the supply to 0 V in 1 us, holds it there for 20 us (the ``tdrop``
+parameter) and brings it back in 1 us. ``benches/post_startup.py dropout``
+judges vref against its value before the fall, so a run that has not settled
+reports its whole 2000 us window.
+
+On the drawn core of 0ce7f6c, after a 20 us dropout, vref rested at 500 to
+511 mV at the 1.62 V, 0 C grid corners of tt, ss and sf (ss_cold among them) and
+at sf, 1.98 V, 0 C, and settled in 1744 us at ff, 1.62 V, 0 C, R and C low
+(``signoff sim signoff/outside/grid.toml dropout``, both cells extracted). While
+the supply is at 0 V, the P1 drain junctions pull vref down only to 0.3 to
+0.4 V, and xcc resets the charge that holds pg under the supply. When the
+supply returns, pg comes back within 0.1 to 0.5 V of it, so every mirror is off,
+including xptail, which starves the OTA. vref, held near 0.5 V by its own charge
+and discharged only by Q1 at picoamperes, stands over the sense's trip of 0.45
+to 0.58 V, so the injector stays off. An operating point does not find this
+state, and it outlasted a 20 ms run.
+
+The start-up now judges the core's current as well as vref, and it has a
+second path that fires on the supply's return.
+
+- A replica of a pg leg (xpr, 20 nA at tt) feeds a diode (xnd). Its mirror
+  (xnc) sits in series with the vref sense, so the sense can release the
+  injector only while the core carries current.
+- A kick node drives a second injector (xnj) until the same mirror (xnk)
+  discharges it. A PMOS capacitor from vdd (xcp, about 0.14 pF against a few
+  tens of femtofarads on the node) lifts it when the supply returns, and an LVT pfet (xpg)
+  from pg, gated by vref, lifts it while pg sits a threshold over vref. Settled,
+  pg lies 0.12 to 0.62 V under vref, so xpg is off. The node holds its charge, so
+  the second injector keeps pulling pg well past the core's final current
+  before the mirror lets go, and the core then settles from above with its OTA
+  fully biased, as after a ramp from 0 V.
+
+Four attempts came first, run as schematics at the failing corners.
+
+- The replica mirror alone, 10 to 1, with a 2 nA replica: every corner
+  recovered, but in 961 and 1337 us at ss and sf, 1.62 V, 0 C, R and C high.
+  The mirror's gate still held its charge from before the dropout, and the vref
+  pull-up carries only tens of picoamperes there.
+- A 1 to 1 mirror with a replica of a whole pg unit's W/L: 457 and 735 us at
+  the same corners.
+- A pull-up from pg to the sense itself (xpg at W=0.42 L=1) with the replica:
+  286 to 363 us at the ten failing corners, but xpg ties the sense to pg in
+  either direction. In a slow ramp the injector then held pg at one NMOS
+  threshold, so the core started near the top of the 1 ms ramp (155 us at tt
+  against 77, and up to 350 us on the grid against 215). Without the replica
+  the core rested at pg 0.9 V once the pull-up let go.
+- The same pull-up at L=20 kept the ramps and recovered all 40 grid corners
+  from the 20 us dropout in 243 to 333 us (extracted), but a 5 us dropout took
+  1197 us at sf, 1.62 V, 0 C, R and C high. pg came back only about 0.55 V over vref,
+  the sense rose at picoamperes, and the injector fired weakly and let go at
+  about 1 % of the core's current. The starved OTA then took a millisecond.
+
+A level shift under the vref sense (an NMOS diode, trip near 1 V) was tried as
+well and moved the settled vref by 1.7 to 2.5 mV, because the sense no longer
+pulled down hard, so it was dropped.
+
+The figures of the new start-up are given in the following table (extracted,
+``signoff sim signoff/outside/grid.toml startup dropout`` at the 40 grid corners
+and ``signoff sim signoff/outside/grid.toml dropout --at
+tdrop=1u,2u,5u,100u,1m`` at the 20 grid corners at 0 C), in us.
+
+================================== ====================== ======================
+Run                                Before (0ce7f6c)       After
+================================== ====================== ======================
+20 us dropout, 40 corners          8 rest near 0.5 V,     245.8 to 364.8
+                                   one 1743.9
+1 to 1000 us dropouts, 20 corners  not run                216.8 to 384.9
+                                   at 0 C
+Start-up after a 1 us ramp         267.7 to 359.6         264.3 to 354.1
+Start-up after a 1 ms ramp         24.0 to 214.8          22.7 to 228.1
+================================== ====================== ======================
+
+The slowest dropout is ss, 1.62 V, 0 C, R and C high in every case, 364.8 us
+after 20 us and 384.9 us after 1 us. A 20 us dropout with a 1 ms return ramp,
+run by hand from the bench's deck at ss and sf, 1.62 V, 0 C, R and C high,
+settled 698 and 566 us after the ramp's end, slower because the capacitor then
+couples little and xpg alone lifts the kick node.
+
+The replica adds 20 nA to the asleep current at tt. The second injector's off
+current, mostly gate-induced drain leakage that does not fall with its length,
+raises vref by 18 uV at 1.62 V and 27 uV at 1.98 V at tt, so the line
+regulation rose from 0.768 to 0.794 mV/V at tt, 0.801 to 0.829 at ss_cold and
+0.744 to 0.796 at ff_hot (vref bench, extracted). Over the grid the core loop's
+least phase margin is 61.8 degrees (61.7 before) and the reference TC 7.6 to
+12.6 ppm/C (8.7 to 12.6), and the reference sigma is 3.50 mV over 30 samples at
+tt (3.50 before). bg_startup grew from 175 to 591 um2.

@@ -19,12 +19,19 @@ bench on the schematic through ``signoff sim ... --schematic``.
 1 bg_startup
 ------------
 
-The four devices are single fingers with 0.29 um source and drain, as in the
-schematic. The two LVT pfets sit in one nwell with an n-tap below them, the
-diode's gate and drain and the pull-up's source joined on met1. The two nfets
-sit beside each other over a substrate tap. The sense node runs on met2 from
-the pull-up drain to the sense drain and the injector gate, and vref on met2
-joins the two gates it drives.
+The twelve devices are single fingers with 0.29 um source and drain, as in the
+schematic. The pfets share one nwell with an n-tap below them: from the left
+the replica, the kick node's coupling device and pull-up, the vref sense's
+diode and pull-up on two rows, and the HVT pg clamp. The nfets stand in one row
+over a substrate tap: the second injector, the kick release, the replica's
+diode, the current sense, the vref sense and the injector. The gate rows of
+the release, the diode and the current sense are joined on met1, the current
+sense's drain meets the vref sense's source on met1, and nd rises on met2 to
+the replica's drain. The sense node runs on met2 from the pull-up drain to the
+sense drain and the injector gate, vref on met2 joins the gates it drives and
+the clamp source, pg runs on met2 over the top of the cell to the replica's
+gate, the kick pull-up's source and the second injector's drain, and the kick
+node runs on met3 over the nd and vref wires.
 
 2 bg_core floorplan
 -------------------
@@ -99,12 +106,12 @@ both decks (KLayout and Magic's full rules).
 ============ ============ ============ ================ ============ ============
 Cell         Area (um2)   Wiring (fF)  Devices matched  DRC          Run time
 ============ ============ ============ ================ ============ ============
-bg_startup   147          30.8         4                no violation 9 s
+bg_startup   591          80.9         12               no violation 17 s
 bg_core      68 959       3 454        180              no violation 114 s
 ============ ============ ============ ================ ============ ============
 
 The run time is the wall time of ``signoff run signoff/CELL.toml`` on this
-machine, with DRC, LVS, extraction, the three corners and the planted faults.
+machine, with DRC, LVS, extraction, the configuration's corners and the planted faults.
 bg_core's figures come from ``signoff run -j 2 signoff/bg_core.toml`` on two
 cores, with xcv at 32 x 32 um and both of its faults.
 The rows of the two configurations are given in the following table,
@@ -113,36 +120,35 @@ extracted layout against schematic.
 ============================== ============== ============ ============
 Row, condition                 Corner         Extracted    Schematic
 ============================== ============== ============ ============
-core_startup, 1 us ramp (us)   tt             679.2        not run
-core_startup, 1 ms ramp (us)   tt             435.1        not run
-core_startup, 1 us ramp (us)   ss_cold        814.7        not run
-core_startup, 1 ms ramp (us)   ss_cold        638.3        not run
-core_startup, 1 us ramp (us)   ff_hot         567.2        not run
-core_startup, 1 ms ramp (us)   ff_hot         274.9        not run
-core_tc, 1.62 V (ppm/C)        tt             9.23         9.23
-core_tc, 1.8 V (ppm/C)         tt             9.11         9.11
-core_tc, 1.98 V (ppm/C)        tt             9.07         9.08
-core_tc, 1.62 V (ppm/C)        ss_cold        9.57         9.57
-core_tc, 1.8 V (ppm/C)         ss_cold        9.45         9.45
-core_tc, 1.98 V (ppm/C)        ss_cold        9.41         9.41
-core_tc, 1.62 V (ppm/C)        ff_hot         9.04         9.04
-core_tc, 1.8 V (ppm/C)         ff_hot         8.91         8.91
-core_tc, 1.98 V (ppm/C)        ff_hot         8.88         8.88
+core_startup, 1 us ramp (us)   tt             285.8        283.2
+core_startup, 1 ms ramp (us)   tt             78.1         71.1
+core_startup, 1 us ramp (us)   ss_cold        354.1        354.1
+core_startup, 1 ms ramp (us)   ss_cold        198.4        197.3
+core_startup, 1 us ramp (us)   ff_hot         313.3        314.0
+core_startup, 1 ms ramp (us)   ff_hot         64.0         59.2
+core_startup, 1 us ramp (us)   fs_lv_hot      351.6        359.9
+core_startup, 1 ms ramp (us)   fs_lv_hot      96.3         81.8
+core_tc, 1.62 V (ppm/C)        tt             9.27         9.28
+core_tc, 1.8 V (ppm/C)         tt             9.18         9.18
+core_tc, 1.98 V (ppm/C)        tt             9.14         9.14
+core_tc, 1.62 V (ppm/C)        ss_cold        9.62         9.62
+core_tc, 1.8 V (ppm/C)         ss_cold        9.51         9.52
+core_tc, 1.98 V (ppm/C)        ss_cold        9.48         9.48
+core_tc, 1.62 V (ppm/C)        ff_hot         9.07         9.07
+core_tc, 1.8 V (ppm/C)         ff_hot         8.98         8.98
+core_tc, 1.98 V (ppm/C)        ff_hot         8.95         8.95
 ============================== ============== ============ ============
 
-The start-up bench simulates the extracted bg_startup with the bg_core
-schematic, and the tc bench the extracted bg_core with the other cells'
-schematics.
+The start-up bench simulates bg_startup and bg_core both extracted, and the tc
+bench the extracted bg_core with the other cells' schematics. The core_startup
+and core_tc figures come from ``signoff run signoff/bg_startup.toml`` and
+``signoff run signoff/bg_core.toml``, and the schematic ones from ``signoff sim
+CONFIG BENCH --schematic``, all on the start-up of the Bandgap design notes,
+section 11.
 
 With xcv at 64 x 64 um, the shorter channel buses of section 6.10 took
 bg_core from 72 784 to 72 300 um2 and its wiring from 4 032 to 3 715 fF
-(``signoff run --only pex,lvs signoff/bg_core.toml``). The
-core_startup figures come from the CI run of ``signoff run
-signoff/bg_startup.toml`` after the start-up bench began to load ibias with the
-new ref_buf's diode stack, and were not run on the schematic at that point.
-With the earlier load they were 423 to 619 us after the 1 us ramp. The core_tc
-figures are those of the same CI run and agree with the earlier ones within
-0.01 ppm/C.
+(``signoff run --only pex,lvs signoff/bg_core.toml``).
 
 5 ref_buf
 ---------

@@ -157,6 +157,6 @@ The following targets are not run by CI.
 | `make plots`        | writes the layout views into doc/plots                                               |
 | `make -j5 datasheet-runs`, `make curves` | makes the runs behind the datasheet's curves, then draws them and prints the figures it quotes |
 | `make crossings`    | each block's shortest bench at the crossing corners                                  |
-| `make grid`         | start-up, loop, buffer and tc at the 40 grid corners                                 |
+| `make grid`         | start-up from 0 V and after a dropout, loop, buffer, latch and tc at the 40 grid corners |
 | `make codes5`       | the code centres with five mismatch samples at tt                                    |
 | `make terms`        | the drift terms of the ladder top on the schematic                                   |
