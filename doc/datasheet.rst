@@ -14,7 +14,7 @@ half in 16 codes of half the size. The rail reaches the input through the harves
 The supply is 1.62 to 1.98 V and the temperature 0 to 70 C. There is no trim.
 
 Unless a table names another run, every figure below comes from the clean-clone CI run of the current design
-(``bash .ci/run`` at c5a92b2) with the core extracted. "Core extracted" means that bg_core, bg_startup and ref_buf
+(``bash .ci/run`` at a4486e2) with the core extracted. "Core extracted" means that bg_core, bg_startup and ref_buf
 were simulated as extracted from their drawn layout, and the ladder, the comparators and the control's routed
 gate netlist as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff,
 1.98 V, 70 C, low R and C). Earlier runs and designs are recorded in the layout notes (section 8), not here.
@@ -37,9 +37,9 @@ The converter is built from the blocks shown below.
                                                                       | q1 .. q15
     clk rst_n en range cont --> ctrl (sky130_fd_sc_hd, clock-gated) --> code[3:0] range_q valid busy
 
-The bandgap forces Vref = Vbe1 + (R2/R3) Vt ln 8 with a five-transistor OTA, and a DC start-up circuit pulls its
-PMOS gates low while vref is low and lifts them back to one HVT threshold under vref while vref sits at the
-supply. The buffer is a single NMOS-input stage whose feedback input is a Kelvin sense of the ladder top.
+The bandgap forces Vref = Vbe1 + (R2/R3) Vt ln 8 with a five-transistor OTA. A DC start-up circuit pulls its
+PMOS gates low while vref is low or a replica of the core's current carries none, pulls them low again when the
+supply returns after a dropout, and lifts them back to one HVT threshold under vref while vref sits at the supply. The buffer is a single NMOS-input stage whose feedback input is a Kelvin sense of the ladder top.
 Comparators 1 to 8 (PMOS input) and 9 to 15 (NMOS input) each have a resistively loaded preamplifier, a StrongARM
 latch and an SR latch. The control counts the ones of the fifteen decisions.
 
@@ -208,10 +208,10 @@ the same window as the average, times vdd, less the asleep current over that tim
 ================================= ========= ========= ========= ==============
 Current                           tt        ss_cold   ff_hot    Limit
 ================================= ========= ========= ========= ==============
-Asleep, bandgap running (uA)      0.352     0.298     0.458     1.5 (0.8)
-Averaged, en to sleep (uA)        9.27      7.62      12.19     10 (tt)
-Awake, wake high (uA)             13.19     10.09     17.43
-One conversion, above asleep (pJ) 120.1     83.0      173.8
+Asleep, bandgap running (uA)      0.373     0.316     0.483     1.5 (0.8)
+Averaged, en to sleep (uA)        9.33      7.58      12.22     10 (tt)
+Awake, wake high (uA)             13.27     10.03     17.47
+One conversion, above asleep (pJ) 120.6     82.4      173.8
 Window of the average (us)        7.48
 ================================= ========= ========= ========= ==============
 
@@ -230,14 +230,14 @@ given in the following table.
 =========================================================== ========= ========= ========= =========
 Figure                                                      tt        ss_cold   ff_hot    Limit
 =========================================================== ========= ========= ========= =========
-vref (tc bench, corner supply), mV                          1240.2    1241.6    1237.3
-vtop (tc bench, corner supply), mV                          1224.0    1224.1    1222.1
-vref TC, box over 0 to 70 C, worst supply (tc), ppm/C       9.22      9.57      9.01      120
-vtop TC, box over 0 to 70 C, worst supply (tc), ppm/C       21.9      22.9      21.2      20 (aim)
-vref line, 1.62 to 1.98 V (vref), mV/V                      0.77                          1 (aim)
-vtop line, 1.62 to 1.98 V (tc), mV/V                        3.80      4.22      3.62      2 (aim)
+vref (tc bench, corner supply), mV                          1240.0    1241.6    1237.0
+vtop (tc bench, corner supply), mV                          1223.2    1224.1    1220.8
+vref TC, box over 0 to 70 C, worst supply (tc), ppm/C       9.27      9.62      9.07      120
+vtop TC, box over 0 to 70 C, worst supply (tc), ppm/C       22.0      23.0      21.3      20 (aim)
+vref line, 1.62 to 1.98 V (vref), mV/V                      0.79                          1 (aim)
+vtop line, 1.62 to 1.98 V (tc), mV/V                        3.83      4.24      3.67      2 (aim)
 vref sigma, 30 mismatch samples (vref), mV                  3.50                          10
-vref excursion during a conversion (whole), mV              4.72      3.75      5.79      1 (aim)
+vref excursion during a conversion (whole), mV              4.73      3.75      5.81      1 (aim)
 vref at the strobe from its value at en (whole), mV         -0.10     -0.13     +0.23     0.3 (aim)
 vtop spread, 5 mismatch samples (codes), mV (1)             1222.7 to 1235.8
 =========================================================== ========= ========= ========= =========
@@ -261,16 +261,19 @@ was cut to 2.05 pF for the start-up.
 7 Start-up and stability
 ------------------------
 
-After the supply ramps, vref settles within 1 mV of its final value in the times given in the following table
-(startup bench). The phase margins come from Tian's method at the ports where the loops close (loop and buffer
-benches).
+The start-up is judged after a supply ramp from 0 V and after a dropout. After the ramp, vref settles within
+1 mV of its final value (startup bench). For the dropout, the supply falls from the corner's value to 0 V in 1 us,
+stays there for 20 us and returns in 1 us, with the core loaded as in the converter and the converter asleep, and
+vref settles within 1 mV of its value before the fall (dropout bench). The times are given in the following table.
+The phase margins come from Tian's method at the ports where the loops close (loop and buffer benches).
 
 ========================================== ========= ========= ========= =============
 Figure                                     tt        ss_cold   ff_hot    Limit
 ========================================== ========= ========= ========= =============
-Start-up after a 1 us ramp, us             288       360       316       1000
-Start-up after a 1 ms ramp, us             77        199       63        1000
-Core loop phase margin, deg                64.3      65.5      63.1      at least 45
+Start-up after a 1 us ramp, us             286       354       313       1000
+Start-up after a 1 ms ramp, us             78        198       64        1000
+Start-up after a 20 us dropout, us         269       365       298       1000 (project)
+Core loop phase margin, deg                64.3      65.6      63.2      at least 45
 Buffer phase margin, deg                   86.47     85.50     87.28     at least 45
 Buffer settling from wake, us (1)          2.34      2.76      2.22
 Buffer settled before the strobe, us       1.66      1.24      1.78      1 (project)
@@ -279,24 +282,28 @@ Buffer settled before the strobe, us       1.66      1.24      1.78      1 (proj
 (1) vtop and every tap that a comparator can select, in both ranges, within 1 mV of the awake operating point of
 the same chain. The slowest was tap 30 of the full range at tt and ff_hot and tap 21 of the fine range at ss_cold.
 
-The start-up, the loop, the buffer, the latch bench and tc were also run at a grid of 40 corners inside the ranges
-(tt, ss, ff, sf and fs at 1.62 and 1.98 V, 0 and 70 C, with R and C both low or both high; tc at the ten pairs of
-process and R and C). The extremes of that run (``make grid`` on the design of this datasheet, 2026-12-24, core
-extracted, recorded in the crossing corners record, section 6) are given in the following table.
+The start-up from 0 V and after a dropout, the loop, the buffer, the latch bench and tc were also run at a grid of
+40 corners inside the ranges (tt, ss, ff, sf and fs at 1.62 and 1.98 V, 0 and 70 C, with R and C both low or both
+high; tc at the ten pairs of process and R and C). Dropouts of 1, 2, 5, 100 and 1000 us were run as well at the 20
+corners at 0 C, where the core can be left starved. The extremes are given in the following table, core
+extracted. The start-up, dropout, loop and tc rows come from the runs on the current start-up (crossing corners
+record, section 7), and the buffer and latch rows from ``make grid`` before the start-up changed (section 6),
+because the start-up moves the settled vref and ibias by under 0.05 mV and 0.01 nA at the CI corners.
 
 ============================================ ================ ====================== =============
 Figure at the 40 grid corners                Worst or range   Worst corner           Limit
 ============================================ ================ ====================== =============
-Start-up after either ramp, us               359.6            g_ss_lv_cold_rchigh    1000
-Core loop phase margin, deg                  61.7             g_ss_hv_cold_rclow     at least 45
+Start-up after either ramp, us               354.1            g_ss_lv_cold_rchigh    1000
+Start-up after a 1 to 1000 us dropout, us    384.9            g_ss_lv_cold_rchigh    1000 (project)
+Core loop phase margin, deg                  61.8             g_ss_hv_cold_rclow     at least 45
 Buffer phase margin, deg                     84.9 to 88.3                            at least 45
 Buffer settled before the strobe, us         1.09             g_sf_lv_hot_rchigh     1 (project)
 vref at the strobe from its awake value, mV  -0.28 to +0.29                          0.3 (aim)
 Wrong or unresolved decisions (latch)        0                                       0
 Slowest decision (latch), ns                 27.9             g_ss_lv_cold_rchigh
-vref TC, box over 0 to 70 C, ppm/C           8.72 to 12.56                           120
-vtop TC, box over 0 to 70 C, ppm/C           18.6 to 26.7     g_sf_lv_cold_rclow     20 (aim)
-vtop line, 1.62 to 1.98 V, mV/V              3.81 to 4.42     g_sf_lv_cold_rclow     2 (aim)
+vref TC, box over 0 to 70 C, ppm/C           7.61 to 12.64                           120
+vtop TC, box over 0 to 70 C, ppm/C           18.7 to 26.8     g_sf_lv_cold_rclow     20 (aim)
+vtop line, 1.62 to 1.98 V, mV/V              3.84 to 4.45     g_sf_lv_cold_rchigh    2 (aim)
 ============================================ ================ ====================== =============
 
 Every selectable tap of both ranges, and vtop, settles within 1 mV of its awake value at least 1 us before the
@@ -317,8 +324,8 @@ the following table.
 ===================================== =========== =========== =========== =============
 Offset sigma, two samples (offset)    tt          ss_cold     ff_hot      Limit
 ===================================== =========== =========== =========== =============
-comp_p, mV                            2.98, 2.16  3.65, 2.19  2.48, 2.03  4
-comp_n, mV                            2.85, 2.85  2.85, 2.68  2.76, 2.94  4
+comp_p, mV                            2.66, 2.41  2.86, 2.89  2.52, 2.10  4
+comp_n, mV                            3.09, 2.72  3.08, 2.75  3.09, 2.74  4
 ===================================== =========== =========== =========== =============
 
 The model bench fits the model to block runs made at the same corner and draws 20,000 converters with a fixed
@@ -328,15 +335,15 @@ The fitted parameters and the model's figures are given in the following table.
 ===================================== =========== =========== =========== =============
 Figure                                tt          ss_cold     ff_hot      Limit
 ===================================== =========== =========== =========== =============
-Fine-range DNL yield, 20,000 draws    0.9990      0.9986      0.9990      at least 0.95
-Model vtop to transistors, mV (2)     0.0036      0.0001      0.0001      at most 2
-Model vtop, mV                        1223.95     1224.11     1222.08
+Fine-range DNL yield, 20,000 draws    0.9986      0.9636      1.0000      at least 0.95
+Model vtop to transistors, mV (2)     0.0035      0.0001      0.0002      at most 2
+Model vtop, mV                        1223.95     1224.10     1222.11
 Buffer offset, mV                     -0.103      -0.456      0.165
 Buffer output resistance, kOhm        18.46       21.60       15.63
 Ladder resistance, kOhm               1403.4      1552.5      1244.8
 Segment sigma, %                      0.259       0.259       0.259
-comp_p offset mean and sigma, mV      -0.69, 2.56 -0.88, 3.36 -0.50, 1.79
-comp_n offset mean and sigma, mV      0.06, 3.63  0.13, 3.50  -0.06, 3.63
+comp_p offset mean and sigma, mV      -0.06, 3.63 -0.50, 4.89 0.19, 2.75
+comp_n offset mean and sigma, mV      -0.31, 2.48 -0.31, 2.48 -0.38, 2.50
 Kickback shift, comp_p and comp_n, mV -1, 1       -1, 1       -1, 1
 vtop noise estimate, uV rms           578         544         620
 ===================================== =========== =========== =========== =============
@@ -347,6 +354,14 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 buffer from ``.noise`` is integrated from 1 Hz up to the noise bandwidth of the faster preamplifier. Most of it is
 flicker noise of the core below 1 kHz, which a conversion sees as a slow shift of the full scale, and which moves
 no code width. The kickback shift is resolved in 1 mV steps.
+
+The mismatch of the offset bench and of the model's block runs is drawn device by device in the order of the
+netlist, and the core and its start-up come before the bank. Any change to a cell ahead of the bank therefore
+draws other offsets. The start-up redrawn at a4486e2 moved the model's comp_p sigma at ss_cold from 3.36 to
+4.89 mV and the yield from 0.9986 to 0.9636. Seven inert devices added to the earlier start-up moved the same two
+figures, on the schematic, from 5.06 to 3.05 mV and from 0.950 to 0.9999 (``signoff sim
+signoff/backuprailgauge.toml model --corner ss_cold --schematic``). The yield thus rests on the 16 draws of each
+comparator type that the block run makes, and its margin over 0.95 is not a stable figure.
 
 9 Conversion control
 --------------------
@@ -382,7 +397,7 @@ of ref_buf (9.4, small devices) at the high end. ``make curves`` prints both (do
 Cell              Area, um2          Source
 ================= ================== ====================================
 bg_core           68 959             drawn (CELL.area_um2)
-bg_startup        175                drawn (CELL.area_um2)
+bg_startup        591                drawn (CELL.area_um2)
 ref_buf           7 478              drawn (CELL.area_um2)
 ctrl              5 502              die of the stock flow's routed block
 ladder            6 100 to 19 200    estimate

@@ -326,10 +326,8 @@ def bg_startup(lib):
     xl, yl = center(xnk["d"])
     xj, yj = center(xnj["g"])
     ylane = yj + 0.3
-    via(cell, xk, yk, "m1", "m3")
-    via(cell, xw, yw, "m1", "m3")
-    via(cell, xl, yl, "m1", "m3")
-    via(cell, xj, yj, "m1", "m3")
+    for x, y in ((xk, yk), (xw, yw), (xl, yl), (xj, yj)):
+        via(cell, x, y, "m1", "m3")
     vwire(cell, "m3", xk, ylane, yw, 0.3)
     hwire(cell, "m3", xw, xk, yw, 0.3)
     hwire(cell, "m3", xj, xk, ylane, 0.3)
@@ -347,11 +345,8 @@ def bg_startup(lib):
     xf, yf = center(xpg["s"])
     xo, yo = center(xnj["d"])
     ytop = yw + 1.0
-    via(cell, xp, yp, "m1", "m2")
-    via(cell, xi, yi, "m1", "m2")
-    via(cell, xt, yt, "m1", "m2")
-    via(cell, xf, yf, "m1", "m2")
-    via(cell, xo, yo, "m1", "m2")
+    for x, y in ((xp, yp), (xi, yi), (xt, yt), (xf, yf), (xo, yo)):
+        via(cell, x, y, "m1", "m2")
     vwire(cell, "m2", xp, yi, ytop, 0.3)
     hwire(cell, "m2", xi, xp, yi, 0.3)
     hwire(cell, "m2", xo, xp, ytop, 0.3)

@@ -284,9 +284,10 @@ Four attempts came first, run as schematics at the failing corners.
   the core rested at pg 0.9 V once the pull-up let go.
 - The same pull-up at L=20 kept the ramps and recovered all 40 grid corners
   from the 20 us dropout in 243 to 333 us (extracted), but a 5 us dropout took
-  1197 us at sf, 1.62 V, 0 C, R and C high. pg came back only about 0.55 V over vref,
-  the sense rose at picoamperes, and the injector fired weakly and let go at
-  about 1 % of the core's current. The starved OTA then took a millisecond.
+  1197 us at sf, 1.62 V, 0 C, R and C high. pg came back only about 0.55 V
+  over vref, the sense rose at picoamperes, and the injector fired weakly and
+  let go at about 1 % of the core's current. The starved OTA then took a
+  millisecond.
 
 A level shift under the vref sense (an NMOS diode, trip near 1 V) was tried as
 well and moved the settled vref by 1.7 to 2.5 mV, because the sense no longer
@@ -322,3 +323,12 @@ regulation rose from 0.768 to 0.794 mV/V at tt, 0.801 to 0.829 at ss_cold and
 least phase margin is 61.8 degrees (61.7 before) and the reference TC 7.6 to
 12.6 ppm/C (8.7 to 12.6), and the reference sigma is 3.50 mV over 30 samples at
 tt (3.50 before). bg_startup grew from 175 to 591 um2.
+
+The CI run of a4486e2 moved the model's comp_p offset sigma at ss_cold from
+3.36 to 4.89 mV and its fine-range DNL yield from 0.9986 to 0.9636, still over
+0.95. The start-up does not bias the bank differently. Mismatch is drawn device
+by device in netlist order, with the core and its start-up ahead of the bank,
+so the new devices draw other offsets for every comparator. Seven inert
+devices added to the earlier start-up moved the same figures, on the
+schematic, from 5.06 to 3.05 mV and from 0.950 to 0.9999 (datasheet,
+section 8).

@@ -422,6 +422,9 @@ c5a92b2               42.7       217.8      control reworked, routed control in 
                                             SIGNOFF PASS
 196a2cf               37.1       194.8      same design, figures and the ci_time row,
                                             every configuration SIGNOFF PASS
+a4486e2               40.4       209.3      start-up released on the core's current, with
+                                            the dropout kick and the core_dropout row,
+                                            every configuration SIGNOFF PASS
 ===================== ========== ========== ==============================================
 
 In the run of 49f615b's design the converter's three planted faults were

@@ -148,7 +148,7 @@ def startup():
 
 
 # ---- area estimates of the cells not drawn ------------------------------------
-DRAWN = {"bg_core": 68959.0, "bg_startup": 175.48, "ref_buf": 7477.6}   # CELL.area_um2 of the CI run at 26a03b0
+DRAWN = {"bg_core": 68959.0, "bg_startup": 591.39, "ref_buf": 7477.6}   # CELL.area_um2, bg_startup redrawn at a4486e2
 
 
 def device_area(cell):

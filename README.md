@@ -23,32 +23,33 @@ Supply is 1.62 to 1.98 V and temperature 0 to 70 C. There is no trim.
 ## 1 Results
 
 The sign-off rows of the current design are given in the following table, from its clean-clone CI run
-(`bash .ci/run` at c5a92b2). bg_core, bg_startup and ref_buf run as extracted from their layout, and the ladder,
+(`bash .ci/run` at a4486e2). bg_core, bg_startup and ref_buf run as extracted from their layout, and the ladder,
 the comparators and the control's routed gate netlist as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). Rows that the specification sets at typical
 alone show only tt, and tc gives the worst of its three supplies.
 
 | Row (bench)                                   | Limit         | tt           | ss_cold    | ff_hot     |
 |-----------------------------------------------|---------------|--------------|------------|------------|
-| Asleep current (whole), uA                    | 1.5 (0.8)     | 0.352        |            |            |
-| Average current, en to sleep (whole), uA      | 10            | 9.27         |            |            |
+| Asleep current (whole), uA                    | 1.5 (0.8)     | 0.373        |            |            |
+| Average current, en to sleep (whole), uA      | 10            | 9.33         |            |            |
 | Enable to valid code (whole), us              | 10            | 6.48         | 6.48       | 6.48       |
 | Wrong codes, two conversions (whole)          | 0             | 0            | 0          | 0          |
 | Wrong codes, 32 centres and 4 outside (codes) | 0             | 0            | 0          | 0          |
 | Same, two mismatch samples (codes)            | 0, own row    | 0, 0         |            |            |
 | Reference sigma, 30 samples (vref), mV        | 10            | 3.50         |            |            |
-| Reference TC (tc), ppm/C                      | 120           | 9.22         | 9.57       | 9.01       |
-| Line regulation (vref), mV/V                  | 1, stretch    | 0.77         |            |            |
-| Start-up, 1 us and 1 ms ramps (startup), us   | 1000          | 288, 77      | 360, 199   | 316, 63    |
-| Core loop phase margin (loop), deg            | at least 45   | 64.3         | 65.5       | 63.1       |
+| Reference TC (tc), ppm/C                      | 120           | 9.27         | 9.62       | 9.07       |
+| Line regulation (vref), mV/V                  | 1, stretch    | 0.79         |            |            |
+| Start-up, 1 us and 1 ms ramps (startup), us   | 1000          | 286, 78      | 354, 198   | 313, 64    |
+| Start-up after a 20 us dropout (dropout), us  | 1000, own row | 269          | 365        | 298        |
+| Core loop phase margin (loop), deg            | at least 45   | 64.3         | 65.6       | 63.2       |
 | Buffer phase margin (buffer), deg             | at least 45   | 86.47        | 85.50      | 87.28      |
 | Buffer settled before the strobe (buffer), us | 1, own row    | 1.66         | 1.24       | 1.78       |
-| comp_p offset sigma, two samples (offset), mV | 4, own row    | 2.98, 2.16   | 3.65, 2.19 | 2.48, 2.03 |
-| comp_n offset sigma, two samples (offset), mV | 4, own row    | 2.85, 2.85   | 2.85, 2.68 | 2.76, 2.94 |
-| Ladder top TC (tc), ppm/C                     | 20, stretch   | 21.9         | 22.9       | 21.2       |
-| Ladder top line (tc), mV/V                    | 2, stretch    | 3.80         | 4.22       | 3.62       |
-| Fine-range DNL yield (model)                  | at least 0.95 | 0.9990       | 0.9986     | 0.9990     |
-| Model ladder top against transistors, mV (1)  | 2             | 0.0036       | 0.0001     | 0.0001     |
+| comp_p offset sigma, two samples (offset), mV | 4, own row    | 2.66, 2.41   | 2.86, 2.89 | 2.52, 2.10 |
+| comp_n offset sigma, two samples (offset), mV | 4, own row    | 3.09, 2.72   | 3.08, 2.75 | 3.09, 2.74 |
+| Ladder top TC (tc), ppm/C                     | 20, stretch   | 22.0         | 23.0       | 21.3       |
+| Ladder top line (tc), mV/V                    | 2, stretch    | 3.83         | 4.24       | 3.67       |
+| Fine-range DNL yield (model)                  | at least 0.95 | 0.9986       | 0.9636     | 1.0000     |
+| Model ladder top against transistors, mV (1)  | 2             | 0.0035       | 0.0001     | 0.0002     |
 | Route violations, control (flow)              | 0             | 0            |            |            |
 | Setup slack, slow and fast (flow), ns         | at least 0    | 293.3, 298.0 |            |            |
 | Hold slack, slow and fast (flow), ns          | at least 0    | 1.068, 0.341 |            |            |
