@@ -311,18 +311,19 @@ Start-up after a 1 ms ramp         24.0 to 214.8          22.7 to 228.1
 
 The slowest dropout is ss, 1.62 V, 0 C, R and C high in every case, 364.8 us
 after 20 us and 384.9 us after 1 us. A 20 us dropout with a 1 ms return ramp,
-run by hand from the bench's deck at ss and sf, 1.62 V, 0 C, R and C high,
-settled 698 and 566 us after the ramp's end, slower because the capacitor then
-couples little and xpg alone lifts the kick node.
+run by hand from the bench's deck at ss and sf, 1.62 V, 0 C, R and C high (core
+extracted), settled 698 and 566 us after the ramp's end, slower because the
+capacitor then couples little and xpg alone lifts the kick node.
 
-The replica adds 20 nA to the asleep current at tt. The second injector's off
-current, mostly gate-induced drain leakage that does not fall with its length,
-raises vref by 18 uV at 1.62 V and 27 uV at 1.98 V at tt, so the line
-regulation rose from 0.768 to 0.794 mV/V at tt, 0.801 to 0.829 at ss_cold and
-0.744 to 0.796 at ff_hot (vref bench, extracted). Over the grid the core loop's
-least phase margin is 61.8 degrees (61.7 before) and the reference TC 7.6 to
-12.6 ppm/C (8.7 to 12.6), and the reference sigma is 3.50 mV over 30 samples at
-tt (3.50 before). bg_startup grew from 175 to 591 um2.
+The replica adds 20 nA to the asleep current at tt (0.352 to 0.373 uA, whole
+bench of the CI runs of c5a92b2 and a4486e2, core extracted). The second
+injector's off current, mostly gate-induced drain leakage that does not fall
+with its length, raises vref by 18 uV at 1.62 V and 27 uV at 1.98 V at tt, so
+the line regulation rose from 0.768 to 0.794 mV/V at tt, 0.801 to 0.829 at
+ss_cold and 0.744 to 0.796 at ff_hot (vref bench, extracted). Over the grid
+the core loop's least phase margin is 61.8 degrees (61.7 before) and the
+reference TC 7.6 to 12.6 ppm/C (8.7 to 12.6), and the reference sigma is 3.50
+mV over 30 samples at tt (3.50 before). bg_startup grew from 175 to 591 um2.
 
 The CI run of a4486e2 moved the model's comp_p offset sigma at ss_cold from
 3.36 to 4.89 mV and its fine-range DNL yield from 0.9986 to 0.9636, still over
