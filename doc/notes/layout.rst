@@ -425,6 +425,10 @@ c5a92b2               42.7       217.8      control reworked, routed control in 
 a4486e2               40.4       209.3      start-up released on the core's current, with
                                             the dropout kick and the core_dropout row,
                                             every configuration SIGNOFF PASS
+b3d8e75               47.9       244.8      same design, figures and a shape-identical
+                                            layout script, every configuration SIGNOFF
+                                            PASS (lock not applicable: no shared/ beside
+                                            the clone)
 ===================== ========== ========== ==============================================
 
 In the run of 49f615b's design the converter's three planted faults were
