@@ -41,9 +41,10 @@ $(READY):
 	touch $@
 
 # ---- conversion control -------------------------------------------------------
-# The synthesised netlist serves the logic bench, the routed one the converter's
-# benches.
-logic: $(LOGIC)/ctrl.spice $(LOGIC)/ctrl_routed.spice
+# The synthesised netlist serves the logic bench, the routed one the codes
+# bench, and the routed one with its cells extracted from the kit's layouts and
+# its wiring the whole bench.
+logic: $(LOGIC)/ctrl.spice $(LOGIC)/ctrl_routed.spice $(LOGIC)/ctrl_drawn.spice
 
 # The control's Icarus benches on the routed netlist that the flow writes (outside CI)
 logic-routed: $(READY)
@@ -61,10 +62,14 @@ $(LOGIC)/ctrl_synth.v $(LOGIC)/ctrl_synth.json: rtl/ctrl.sv logic/synth.tcl
 $(LOGIC)/ctrl.spice: $(LOGIC)/ctrl_synth.json logic/netlist_spice.py | $(READY)
 	$(PYTHON) logic/netlist_spice.py $< $@
 
-# The flow into build/flow through its final GDS and DEF (about 90 CPU-seconds)
+# The flow into build/flow through its final GDS and DEF (about 90 CPU-seconds),
+# which writes the SPEF beside the netlist
 $(LOGIC)/ctrl_routed.v: rtl/ctrl.sv logic/flow.py $(wildcard logic/flow/*) | $(READY)
 	mkdir -p $(LOGIC)
 	$(PYTHON) logic/flow.py --routed $@
+
+$(LOGIC)/ctrl_routed.spef: $(LOGIC)/ctrl_routed.v
+	@test -f $@ || { echo "make: $@ is missing, the flow writes it with $<"; exit 1; }
 
 $(LOGIC)/ctrl_routed.json: $(LOGIC)/ctrl_routed.v logic/routed.tcl
 	LOGIC_OUT=$(LOGIC) TMPDIR=/tmp yosys -q -l $(LOGIC)/routed.log -c logic/routed.tcl
@@ -72,6 +77,11 @@ $(LOGIC)/ctrl_routed.json: $(LOGIC)/ctrl_routed.v logic/routed.tcl
 # Ports in the synthesised netlist's order, which the top level follows
 $(LOGIC)/ctrl_routed.spice: $(LOGIC)/ctrl_routed.json $(LOGIC)/ctrl.spice logic/netlist_spice.py | $(READY)
 	$(PYTHON) logic/netlist_spice.py $< $@ --ports-like $(LOGIC)/ctrl.spice --clock clk
+
+# Each kit cell extracted by Magic from the kit's layout (a few seconds)
+$(LOGIC)/ctrl_drawn.spice: $(LOGIC)/ctrl_routed.spice $(LOGIC)/ctrl_routed.json $(LOGIC)/ctrl_routed.spef \
+                           logic/extract_cells.py | $(READY)
+	$(PYTHON) logic/extract_cells.py $(LOGIC)/ctrl_routed.spice $(LOGIC)/ctrl_routed.json $(LOGIC)/ctrl_routed.spef $@
 
 # ---- layout ---------------------------------------------------------------------
 # Every cell that layout/core.py knows, redrawn on every call (under a second)
@@ -115,7 +125,7 @@ tables: $(READY)
 	$(PYTHON) sizing/gmid.py
 
 # ---- demonstration and daily work -------------------------------------------
-# The whole-converter bench at tt, two conversions from sleep (about 12 CPU-minutes)
+# The whole-converter bench at tt, three conversions from sleep (about 21 CPU-minutes)
 demo: logic layout
 	$(SIM) whole --corner tt --samples 0
 

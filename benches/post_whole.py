@@ -52,6 +52,14 @@ def evaluate(wave, plan, vdd):
             raise MeasureError(f"the plan has no '{key}' line")
     sleep_from, sleep_to = plan["sleep"][0]
     conversions = plan["conversion"]
+    # conversions whose en rises at the phase that gives the highest average
+    late = set()
+    if len(plan.get("late", [])) > 1:
+        raise MeasureError("the plan names more than one late conversion")
+    for (number,) in plan.get("late", []):
+        if number != int(number) or not 0 < number < len(conversions):
+            raise MeasureError(f"the plan's late conversion {number:g} is not one of conversions 1 to {len(conversions) - 1}")
+        late.add(int(number))
 
     starts = crossings(time, enable, half, rising=True, start=sleep_to)
     if len(starts) != len(conversions):
@@ -68,19 +76,22 @@ def evaluate(wave, plan, vdd):
         rises = crossings(time, valid, half, rising=True, start=t_en, stop=window_end)
         falls = crossings(time, busy, half, rising=False, start=t_en, stop=window_end)
         t_sleep = falls[0] if falls else window_end
+        if index == 0 or index in late:
+            # the first conversion at en's present phase, a late one at en's worst
+            suffix = "" if index == 0 else "_late"
+            t_asleep = return_to_sleep(time, current, t_sleep, window_end, asleep)
+            drawn = average(time, current, t_en, t_asleep)
+            results[f"i_avg{suffix}_ua"] = drawn * 1e6
+            results[f"energy{suffix}_pj"] = (drawn - asleep) * (t_asleep - t_en) * vdd * 1e12
+            results[f"t_asleep{suffix}_us"] = (t_asleep - t_en) * 1e6
         if index == 0:
             woken = crossings(time, wake, half, rising=True, start=t_en, stop=t_sleep)
             if not woken:
                 raise MeasureError(f"wake does not rise between en at {t_en * 1e6:.3f} us and busy's fall")
-            t_asleep = return_to_sleep(time, current, t_sleep, window_end, asleep)
-            drawn = average(time, current, t_en, t_asleep)
-            results["i_avg_ua"] = drawn * 1e6
             slept = crossings(time, wake, half, rising=False, start=woken[0], stop=window_end)
             if not slept:
                 raise MeasureError(f"wake does not fall after it rose at {woken[0] * 1e6:.3f} us")
             results["i_awake_ua"] = average(time, current, woken[0], slept[0]) * 1e6
-            results["energy_pj"] = (drawn - asleep) * (t_asleep - t_en) * vdd * 1e12
-            results["t_asleep_us"] = (t_asleep - t_en) * 1e6
         before = value_at(time, vref, t_en)
         excursions.append(extreme_deviation(time, vref, t_en, t_sleep, before))
         strobes = crossings(time, strobe, half, rising=True, start=t_en, stop=t_sleep)

@@ -313,7 +313,8 @@ def time_corner(out, where, corner):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--routed", type=Path, help="copy the routed netlist, every cell included, to this file")
+    parser.add_argument("--routed", type=Path, help="copy the routed netlist, every cell included, to this file, "
+                        "and the flow's SPEF beside it with the suffix .spef")
     arguments = parser.parse_args()
 
     signoff_dir = os.environ.get("SIGNOFF_DIR")
@@ -340,6 +341,7 @@ def main():
     if arguments.routed:
         arguments.routed.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(Path(where["RESULTS_DIR"]) / "6_final.odb.v", arguments.routed)
+        shutil.copyfile(Path(where["RESULTS_DIR"]) / "6_final.spef", arguments.routed.with_suffix(".spef"))
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("note: slacks from OpenSTA on 6_final.v with the flow's OpenRCX SPEF (6_final.spef), "

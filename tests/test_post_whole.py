@@ -148,3 +148,24 @@ def test_missing_wake_fails():
     del wave["v(xdut.wake)"]
     with pytest.raises(MeasureError):
         post_whole.evaluate(wave, PLAN, VDD)
+
+
+def test_late_conversion_gives_its_own_average():
+    # the second conversion of the made-up wave is named the late one
+    plan = dict(PLAN, late=[[1]])
+    results = post_whole.evaluate(make_wave(), plan, VDD)
+    assert results["i_avg_ua"] == pytest.approx(32.39 / 8.88, rel=1e-2)
+    # en at 35.02 us, asleep to 38, 6 uA to 43, 1 uA to 44, back from 43.9 us
+    assert results["t_asleep_late_us"] == pytest.approx(43.9 - 35.02, abs=0.03)
+    assert results["i_avg_late_ua"] == pytest.approx(results["i_avg_ua"], rel=2e-2)
+    assert results["energy_late_pj"] == pytest.approx(results["energy_pj"], rel=2e-2)
+
+
+def test_without_a_late_line_there_is_no_late_figure():
+    assert "i_avg_late_ua" not in post_whole.evaluate(make_wave(), PLAN, VDD)
+
+
+@pytest.mark.parametrize("late", [[[0]], [[2]], [[1.5]], [[1], [1]]])
+def test_a_late_line_naming_no_later_conversion_fails(late):
+    with pytest.raises(MeasureError):
+        post_whole.evaluate(make_wave(), dict(PLAN, late=late), VDD)
