@@ -47,14 +47,16 @@ def verilog_number(text):
 def strobe_cycles(control):
     """Clock cycles from the wake edge to the edge on which the first strobe rises.
 
-    wake is awake, which rises on the edge of cycle 0, and strobe_enable is set
-    on the edge at which step equals STROBE_SET. The clock gate passes the next
-    high half, so the strobe rises on the edge of cycle STROBE_SET + 1. Any
-    other form of the sequence is refused, because the count would be wrong.
+    wake is awake, or awake & ~quiet, where quiet only ends a conversion half a
+    period early and is low whenever awake rises; either rises on the edge of
+    cycle 0. strobe_enable is set on the edge at which step equals STROBE_SET.
+    The clock gate passes the next high half, so the strobe rises on the edge of
+    cycle STROBE_SET + 1. Any other form of the sequence is refused, because
+    the count would be wrong.
     """
     code = re.sub(r"//[^\n]*", "", re.sub(r"/\*.*?\*/", "", control, flags=re.S))
-    if not re.search(r"\bassign\s+wake\s*=\s*awake\s*;", code):
-        raise MeasureError("the control no longer assigns wake = awake")
+    if not re.search(r"\bassign\s+wake\s*=\s*awake\s*(&\s*~\s*quiet\s*)?;", code):
+        raise MeasureError("the control no longer assigns wake = awake or wake = awake & ~quiet")
     if not re.search(r"\bif\s*\(\s*step\s*==\s*STROBE_SET\s*\)\s*strobe_enable\s*<=\s*1'b1\s*;", code):
         raise MeasureError("the control no longer sets strobe_enable when step == STROBE_SET")
     values = []

@@ -114,14 +114,15 @@ Code   Full, x vtop Full, mV     Fine, x vtop Fine, mV
 
 The full-range LSB is vtop/16 (76.5 mV at tt) and the fine-range LSB vtop/32 (38.3 mV).
 
-The whole bench converts twice from sleep, at a code centre of each range. The codes bench holds the converter in
+The whole bench converts three times from sleep, at a code centre of each range and again in the full range
+with en at its worst phase for the average current (section 5). The codes bench holds the converter in
 ``cont`` and steps vin through the 16 centres of each range, to 1.2 vtop and to 0 V. The wrong codes they read are
 given in the following table.
 
 ============================================= ========= ========= ========= =========
 Wrong codes                                   tt        ss_cold   ff_hot    Limit
 ============================================= ========= ========= ========= =========
-Two conversions from sleep (whole)            0         0         0         0
+Three conversions from sleep (whole)          0         0         0         0
 32 centres and 4 steps outside (codes)        0         0         0         0
 Same, two mismatch samples (codes)            0, 0                          0
 ============================================= ========= ========= ========= =========
@@ -144,8 +145,9 @@ Cycle    Action
 ======== ==========================================================================================
 0        range is sampled into the selectors, wake and busy rise, and valid falls half a period later
 1 to 3   buffer, ladder, bias lines and preamplifiers settle
-4        the comparators are strobed in the clock's high half and their SR latches hold the result
-5        code and range_q are registered, wake falls, and valid rises half a period later
+4        the comparators are strobed in the clock's high half and their SR latches hold the result, and
+         wake falls at the falling edge that ends the strobe unless cont holds the converter awake
+5        code and range_q are registered, and valid rises half a period later
 6        busy falls
 ======== ==========================================================================================
 
@@ -200,26 +202,33 @@ the ladder and the comparators before the strobe (section 7) and the time from e
 5 Supply current and energy
 ---------------------------
 
-The supply currents from the whole bench are given in the following table. The average is taken from the rising
-edge of ``en`` until the supply current, averaged over one clock period, is within 10 % of its asleep level again.
-The current while awake is averaged while wake is high, and the energy of one conversion is the supply charge over
-the same window as the average, times vdd, less the asleep current over that time.
+The supply currents from the whole bench are given in the following table. In that bench the control's kit cells
+are extracted from the kit's cell layouts, with their junction areas and in-cell capacitance, each routed net
+carries its capacitance from the flow, and each output drives 20 fF and a kit inverter. The average is taken from
+the rising edge of ``en`` until the supply current, averaged over one clock period, is within 10 % of its asleep
+level again. It is given at the worst phase of ``en``, 30 ns before the falling edge of clk that samples it, which
+gives the shortest window, and at the phase of section 4, 20 ns after a rising edge. The current while awake is
+averaged while wake is high, and the energy of one conversion is the supply charge over the same window as the
+average, times vdd, less the asleep current over that time. The figures come from ``signoff sim
+signoff/backuprailgauge.toml whole --corner tt,ss_cold,ff_hot`` on this design (2026-12-25), core extracted.
 
-================================= ========= ========= ========= ==============
-Current                           tt        ss_cold   ff_hot    Limit
-================================= ========= ========= ========= ==============
-Asleep, bandgap running (uA)      0.373     0.316     0.483     1.5 (0.8)
-Averaged, en to sleep (uA)        9.33      7.58      12.22     10 (tt)
-Awake, wake high (uA)             13.27     10.03     17.47
-One conversion, above asleep (pJ) 120.6     82.4      173.8
-Window of the average (us)        7.48
-================================= ========= ========= ========= ==============
+=========================================== ========= ========= ========= ==============
+Current                                     tt        ss_cold   ff_hot    Limit
+=========================================== ========= ========= ========= ==============
+Asleep, bandgap running (uA)                0.493     0.423     0.614     1.5 (0.8)
+Averaged, en to sleep, worst phase (uA)     9.62      7.53      12.56     10 (tt)
+Averaged, en 20 ns after a rising edge (uA) 9.14      7.12      11.78
+Awake, wake high (uA)                       13.70     10.53     17.85
+One conversion, above asleep (pJ) (1)       115.5     80.9      166.3
+Window of the average (us)                  7.03, 7.48
+=========================================== ========= ========= ========= ==============
+
+(1) At the worst phase. At the other phase the figures are 116.4, 81.2 and 165.3 pJ.
 
 .. image:: plots/supply_current.png
 
-*Supply current over a full-range conversion from sleep, whole bench at tt, core extracted, from the CI run of
-26a03b0, before the control's rework, whose conversion starts one period sooner after en. It has not been redrawn
-from the run of c5a92b2. The grey lines mark en and the return to sleep.*
+*Supply current over a full-range conversion from sleep at each phase of en, whole bench at tt, core extracted,
+control's cells extracted, from the run named above. The dashed lines mark the return to sleep.*
 
 6 Reference and full scale
 --------------------------
@@ -367,11 +376,15 @@ comparator type that the block run makes, and its margin over 0.95 is not a stab
 --------------------
 
 The control is synthesised to sky130_fd_sc_hd and placed and routed by the kit's stock OpenROAD flow, whose
-routed netlist every whole-circuit bench simulates at transistor level. Its logic bench runs in Icarus on the RTL
+routed netlist every whole-circuit bench simulates at transistor level: the whole bench with each kit cell
+extracted by Magic from the kit's cell layout (junction areas and in-cell capacitance) and each routed net's
+capacitance from the flow's SPEF, the codes bench with the kit's SPICE netlists of the cells, which carry
+neither. Its logic bench runs in Icarus on the RTL
 and the synthesised netlist and sweeps every input change against the sequence (442 cases, with six readers on
 their own clocks in cont). The routed timing with a 1 MHz clock and a 5 % derate (flow bench of the CI run) is
 given in the following table. The flow repairs hold with a 0.35 ns margin, and only a root buffer, the four
-synchroniser flops of en and cont and the three clock gates take the free-running clock.
+synchroniser flops of en and cont and the three clock gates take the free-running clock. The gated clock trees
+are built from clkbuf_2 cells.
 
 =========================================== ========== =============
 Figure                                      Value      Limit
@@ -399,11 +412,11 @@ Cell              Area, um2          Source
 bg_core           68 959             drawn (CELL.area_um2)
 bg_startup        591                drawn (CELL.area_um2)
 ref_buf           7 478              drawn (CELL.area_um2)
-ctrl              5 502              die of the stock flow's routed block
+ctrl              6 050              die of the stock flow's routed block
 ladder            6 100 to 19 200    estimate
 comp_p, 8 of them 34 200 to 107 700  estimate
 comp_n, 7 of them 32 800 to 103 300  estimate
-Total             155 000 to 312 000 drawn and estimates
+Total             156 000 to 313 000 drawn and estimates
 ================= ================== ====================================
 
 .. image:: plots/bg_core.png

@@ -534,3 +534,8 @@ A fault found in a landed design is kept here with its fix.
      - Every code wrong
      - A core-current replica gates the release, and a supply-return kick drives a second injector.
      - core_dropout row, ``make grid``
+   * - R58
+     - With the control's cells as drawn and en 30 ns before its sampling edge, the average read 10.70 uA at tt.
+     - Over a limit
+     - wake falls as the last strobe ends; the gated trees use clkbuf_2.
+     - average_current_late row

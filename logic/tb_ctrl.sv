@@ -155,8 +155,10 @@ module tb_ctrl;
         if (rst_n === 1'b1 && wake !== 1'b1) fail(K_STROBE_ASLEEP, "wake low 100 ns after a strobe rose");
     end
 
+    // wake may fall at the edge that ends the last strobe, not before it
     always @(negedge strobe)
-        if (rst_n === 1'b1 && wake !== 1'b1) fail(K_STROBE_ASLEEP, "wake low as a strobe fell");
+        if (rst_n === 1'b1 && wake !== 1'b1 && wake_fell < $realtime)
+            fail(K_STROBE_ASLEEP, "wake low before a strobe fell");
 
     // wake has no pulse or gap shorter than a period
     always @(wake) begin

@@ -25,7 +25,7 @@ module ctrl (
     logic       reset_meta, reset_sync, reset_clk;
     logic       en_low_meta, en_low_sync, cont_meta, cont_sync, request, start;
     logic       core_gate, core_clk, strobe_clk;
-    logic       awake, stable, strobe_enable, changing;
+    logic       awake, quiet, stable, strobe_enable, changing;
     logic       range_meta, range_sync;
     logic [2:0] step;
     logic [3:0] ones;
@@ -135,6 +135,17 @@ module ctrl (
         if (!reset_sync) valid <= 1'b0;
         else             valid <= stable & ~changing;
 
-    assign wake = awake;
+    // A conversion that ends at the next edge sleeps the analog half a period
+    // sooner, at the falling edge that ends its last strobe: the comparators'
+    // SR latches hold their decisions without bias, and the buffer, ladder
+    // and preamplifiers would otherwise draw their awake current through a
+    // half period that decides nothing. The condition is the one under which
+    // the CAPTURE edge clears awake; cont_meta is the level that cont_sync
+    // takes at this same falling edge.
+    always_ff @(negedge core_clk or negedge reset_sync)
+        if (!reset_sync) quiet <= 1'b0;
+        else             quiet <= awake & (step == CAPTURE) & ~strobe_enable & ~cont_meta;
+
+    assign wake = awake & ~quiet;
 
 endmodule

@@ -245,8 +245,9 @@ def test_missing_or_garbled_strobe_set_fails(declaration):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("assign wake = awake;", "assign wake = awake | start;"),
-    ("assign wake = awake;", "assign wake = busy;"),
+    ("assign wake = awake & ~quiet;", "assign wake = awake | start;"),
+    ("assign wake = awake & ~quiet;", "assign wake = busy;"),
+    ("assign wake = awake & ~quiet;", "assign wake = awake & ~busy;"),
     ("if (step == STROBE_SET) strobe_enable <= 1'b1;", "if (step == CAPTURE - 3'd2) strobe_enable <= 1'b1;"),
 ])
 def test_another_sequence_fails(old, new):
@@ -362,3 +363,7 @@ def test_script_fails_on_every_missing_or_garbled_file(tmp_path):
             code, figures, error = run_post(folder)
             assert code != 0 and not figures, (change, name)
             assert error.startswith("post_buffer"), error
+
+
+def test_wake_without_the_early_sleep_counts_the_same():
+    assert post_buffer.strobe_cycles(CONTROL.replace("assign wake = awake & ~quiet;", "assign wake = awake;")) == 4

@@ -81,7 +81,7 @@ The settings of the flow are given in the following table.
      - 30 % utilisation, square die, placement density 0.50, ports buffered with buf_2
    * - Clock tree
      - ``-no_insertion_delay`` added to the stock ``CTS_ARGS``, one clkbuf_2 and no tree on ``clk``
-       (``PRE_CTS_TCL``, section 8)
+       (``PRE_CTS_TCL``, section 8), the gated trees from clkbuf_1 and clkbuf_2 (section 11)
    * - Repair
      - ``HOLD_SLACK_MARGIN = 0.35`` (section 9), ``SKIP_CTS_REPAIR_TIMING = 1``, repair in ``POST_CTS_TCL``
    * - Threads
@@ -391,3 +391,55 @@ transitions, loads and derate, but with zero port budgets and no clock uncertain
 reads as the pin's own setup or hold time, and each output slack as its clock-to-output time. en and cont are timed
 from the falling edge that samples them and valid from the falling edge that launches it. The flow bench prints
 the table, and the datasheet (section 4) gives it.
+
+11 Average current with the cells as drawn
+==========================================
+
+The whole bench took the control's kit cells from the kit's SPICE netlists, which carry no junction areas or
+in-cell wiring, and raised en 20 ns after a rising edge of clk only. It read 9.33 uA from en to sleep at tt in the
+CI run of a4486e2. With each kit cell extracted by Magic from the kit's cell layout, each routed net's SPEF
+capacitance, 20 fF on each output and a third conversion with en 30 ns before the falling edge that samples it,
+the same design read 10.06 uA at the present phase and 10.70 uA at the late one, over windows of 7.48 and 7.03
+us (whole bench at tt, 2026-12-25T02:19Z). The converter stayed awake for five periods at 14.07 uA, and the
+control's cells charged about twice what the kit's netlists give.
+
+A deck that runs the routed control alone at tt (ngspice, the kit's models, ideal comparator outputs for code 5,
+en at the late phase; written by hand in /tmp and not kept) gives the control's own charge in the window of a
+conversion and asleep, as in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Control netlist
+     - Conversion window, 7.03 us (pC)
+     - Asleep, 5 us (pC)
+   * - Kit's SPICE cells, wake falling as the last strobe ends
+     - 5.43
+     - 0.48
+   * - Extracted cells and wiring, the same control
+     - 10.13
+     - 1.07
+   * - Extracted cells and wiring, gated trees of clkbuf_2
+     - 7.71
+     - 1.08
+
+Two changes were made, each judged on the whole bench at tt.
+
+1. wake falls at the falling edge that ends the last strobe of a conversion instead of at the capture edge half a
+   period later. The comparators' SR latches hold their decisions without bias, so the buffer, the ladder and the
+   preamplifiers drew their awake current through a half period that decided nothing. A flop on the falling
+   edge of the core clock, ``quiet``, is set under the condition on which the capture edge clears ``awake``, with
+   cont_meta standing for the cont_sync of that edge, so that cont and range behave as before. The average at
+   the late phase fell to 9.96 uA and the energy from 129.4 to 119.9 pJ (2026-12-25T02:41Z).
+2. The flow's tree builder chose clkbuf_16 cells for the gated trees of ``core_clk`` and ``reset_clk``, three on
+   each, for about twenty flops at 1 MHz. CTS_ARGS now gives it clkbuf_2 for the root and clkbuf_1 and clkbuf_2
+   for the tree. The control's charge in a conversion fell by 2.42 pC, the hold slack at the fast corner from
+   0.341 to 0.293 ns, and the average at the late phase to 9.62 uA (2026-12-25T03:08Z).
+
+The synthesis after the first change mapped the encoder to more and smaller gates, 260 cells against 217, which
+raised the asleep current at tt by about 10 nA. The changes leave the analog cells alone, so the ladder top's TC
+and line regulation, the buffer's settling before the strobe and the start-up are unchanged. The whole bench read
+the planned codes with both changes at the three CI corners and at g_ff_lv_hot_rchigh, g_sf_lv_cold_rclow and
+g_fs_hv_hot_rchigh of the grid (``signoff sim signoff/outside/grid.toml whole``), whose late-phase averages were
+9.22, 9.43 and 10.24 uA. The third conversion, ten microseconds after the second, drew within 1.7 % of the
+energy of the first, which starts after 25 us asleep.

@@ -78,23 +78,29 @@ def supply_current():
     current = values(wave, "isup")
     vdd = CORNERS["tt"]
     figures = post_whole.evaluate(wave, plan, vdd)
-    t_en = crossings(wave["time"], column(wave, "v(en)"), vdd / 2, rising=True, start=plan["sleep"][0][1])[0]
-    t_sleep = t_en + figures["t_asleep_us"] * 1e-6
+    starts = crossings(wave["time"], column(wave, "v(en)"), vdd / 2, rising=True, start=plan["sleep"][0][1])
     print(f"whole tt: asleep {figures['i_sleep_ua']:.3f} uA, awake {figures['i_awake_ua']:.2f} uA, "
-          f"en to sleep {figures['i_avg_ua']:.2f} uA over {figures['t_asleep_us']:.3f} us, "
-          f"{figures['energy_pj']:.1f} pJ above the asleep draw")
+          f"en to sleep {figures['i_avg_ua']:.2f} uA over {figures['t_asleep_us']:.3f} us and "
+          f"{figures['i_avg_late_ua']:.2f} uA over {figures['t_asleep_late_us']:.3f} us (late en), "
+          f"{figures['energy_pj']:.1f} and {figures['energy_late_pj']:.1f} pJ above the asleep draw")
 
     # Clock edges make spikes of either sign, so show the mean over each 100 ns
     cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
-    grid = np.arange(t_en - 2e-6, t_sleep + 2e-6, 100e-9)
-    mean = np.diff(np.interp(grid, time, cumulative)) / np.diff(grid)
     fig, axis = figure("supply current over a full-range conversion from sleep, mean over 100 ns\n"
-                       f"whole bench at tt; {SOURCE}")
-    axis.step((grid[1:] - t_en) * 1e6, mean * 1e6, where="pre", linewidth=0.8)
+                       f"whole bench at tt; {SOURCE}, control's cells extracted")
+    late = int(plan["late"][0][0])
+    for index, suffix, label, colour in ((0, "", "en 20 ns after a rising edge", "tab:blue"),
+                                         (late, "_late", "en 30 ns before the falling edge", "tab:red")):
+        t_en = starts[index]
+        t_sleep = t_en + figures[f"t_asleep{suffix}_us"] * 1e-6
+        grid = np.arange(t_en - 2e-6, t_sleep + 2e-6, 100e-9)
+        mean = np.diff(np.interp(grid, time, cumulative)) / np.diff(grid)
+        axis.step((grid[1:] - t_en) * 1e6, mean * 1e6, where="pre", linewidth=0.8, color=colour, label=label)
+        axis.axvline((t_sleep - t_en) * 1e6, color=colour, linewidth=0.5, linestyle="--")
     axis.axvline(0, color="grey", linewidth=0.5)
-    axis.axvline((t_sleep - t_en) * 1e6, color="grey", linewidth=0.5)
     axis.set_xlabel("time after en (us)")
     axis.set_ylabel("supply current (uA)")
+    axis.legend(fontsize=8)
     save(fig, "supply_current.png")
 
 
@@ -182,12 +188,18 @@ def area_estimates():
               f"{devices * high:.0f} um2")
 
 
+PLOTS = {"reference_drift": reference_drift, "supply_current": supply_current, "transfer": transfer,
+         "startup": startup}
+
+
 def main():
-    area_estimates()
-    reference_drift()
-    supply_current()
-    transfer()
-    startup()
+    # with names, only those curves; without, the area estimates and every curve
+    chosen = sys.argv[1:] or ["area_estimates"] + list(PLOTS)
+    unknown = [name for name in chosen if name not in PLOTS and name != "area_estimates"]
+    if unknown:
+        raise SystemExit(f"curves.py: no curve named {', '.join(unknown)}; choose from {', '.join(PLOTS)}")
+    for name in chosen:
+        area_estimates() if name == "area_estimates" else PLOTS[name]()
 
 
 if __name__ == "__main__":

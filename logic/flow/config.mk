@@ -30,7 +30,12 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 # The stock arguments and -no_insertion_delay. With insertion delay on, the
 # builder counts the clock gates as macro sinks and balances the en
 # synchroniser against them with delay buffers on clk, which toggle asleep.
-export CTS_ARGS    = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+# The gated trees drive about twenty flops at 1 MHz, so they are built from
+# clkbuf_1 and clkbuf_2: the builder's own choice, clkbuf_16, charged about
+# 2.4 pC more in a conversion with the cells' junction and wiring capacitance.
+export CTS_ARGS    = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
+                     -root_buf sky130_fd_sc_hd__clkbuf_2 \
+                     -buf_list "sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2"
 export PRE_CTS_TCL = $(DESIGN_DIR)/pre_cts.tcl
 
 # ---- timing repair ----

@@ -30,10 +30,11 @@ alone show only tt, and tc gives the worst of its three supplies.
 
 | Row (bench)                                   | Limit         | tt           | ss_cold    | ff_hot     |
 |-----------------------------------------------|---------------|--------------|------------|------------|
-| Asleep current (whole), uA                    | 1.5 (0.8)     | 0.373        |            |            |
-| Average current, en to sleep (whole), uA      | 10            | 9.33         |            |            |
+| Asleep current (whole), uA (2)                | 1.5 (0.8)     | 0.493        |            |            |
+| Average current, en to sleep (whole), uA (2)  | 10            | 9.14         |            |            |
+| Same, en at its worst phase (whole), uA (2)   | 10, own row   | 9.62         |            |            |
 | Enable to valid code (whole), us              | 10            | 6.48         | 6.48       | 6.48       |
-| Wrong codes, two conversions (whole)          | 0             | 0            | 0          | 0          |
+| Wrong codes, three conversions (whole)        | 0             | 0            | 0          | 0          |
 | Wrong codes, 32 centres and 4 outside (codes) | 0             | 0            | 0          | 0          |
 | Same, two mismatch samples (codes)            | 0, own row    | 0, 0         |            |            |
 | Reference sigma, 30 samples (vref), mV        | 10            | 3.50         |            |            |
@@ -55,6 +56,9 @@ alone show only tt, and tc gives the worst of its three supplies.
 | Hold slack, slow and fast (flow), ns          | at least 0    | 1.068, 0.341 |            |            |
 
 (1) Met as computed, but the comparison cannot fail yet (design review R31, open).
+(2) With the control's kit cells extracted from their layouts and its routed wiring; en rises 20 ns after a rising
+edge of clk, or at its worst phase, 30 ns before the falling edge that samples it (datasheet, section 5). From
+`signoff sim signoff/backuprailgauge.toml whole --corner tt,ss_cold,ff_hot` on this design (2026-12-25).
 
 The converter's configuration and those of bg_core, bg_startup and ref_buf end SIGNOFF PASS, and every planted
 fault is caught. The stretch rows of the ladder top's TC and line regulation are unmet and are listed in
@@ -136,7 +140,7 @@ not met yet stand in `signoff/pending` with their reasons and make the verdict S
 Two commands cover a fresh clone, with nothing installed by hand.
 
 ```
-make demo    # the whole-converter bench at tt, core extracted, about 12 CPU-minutes
+make demo    # the whole-converter bench at tt, core extracted, about 21 CPU-minutes
 make test    # unit tests, every configuration in signoff/ side by side, then signoff/pending (what CI runs)
 ```
 
