@@ -14,9 +14,10 @@ half in 16 codes of half the size. The rail reaches the input through the harves
 The supply is 1.62 to 1.98 V and the temperature 0 to 70 C. There is no trim.
 
 Unless a table names another run, every figure below comes from the clean-clone CI run of the current design
-(``bash .ci/run`` at a4486e2) with the core extracted. "Core extracted" means that bg_core, bg_startup and ref_buf
+(``bash .ci/run`` at 895bae6) with the core extracted. "Core extracted" means that bg_core, bg_startup and ref_buf
 were simulated as extracted from their drawn layout, and the ladder, the comparators and the control's routed
-gate netlist as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff,
+gate netlist as schematics, the control's kit cells extracted from the kit's cell layouts in the whole bench
+(section 9). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff,
 1.98 V, 70 C, low R and C). Earlier runs and designs are recorded in the layout notes (section 8), not here.
 
 1 Block diagram
@@ -174,25 +175,25 @@ the edge. range is also bound by the rule of section 2, and rst_n is asserted as
 =========== ========================= ========= =========
 Pin         Figure, ns                Slow      Fast
 =========== ========================= ========= =========
-en          Setup                         0.320    -0.021
-en          Hold                          0.206     0.127
-range       Setup                         1.150     0.475
-range       Hold                         -0.378    -0.194
-cont        Setup                         0.340     0.050
-cont        Hold                          0.353     0.228
-rst_n       Recovery                     -1.273    -0.453
-rst_n       Removal                       1.650     0.573
-code[3:0]   Clock to output, max          2.720     0.928
-code[3:0]   Clock to output, min          2.343     0.828
-valid       Clock to output, max          2.544     0.968
-valid       Clock to output, min          2.233     0.833
-busy        Clock to output, max          3.353     1.202
-busy        Clock to output, min          2.997     1.065
-range_q     Clock to output, max          3.443     1.245
-range_q     Clock to output, min          3.092     1.095
-clk         Period, min                   3.930     1.300
-clk         High time, min                0.781     0.171
-clk         Low time, min                 0.561     0.271
+en          Setup                         0.273    -0.042
+en          Hold                          0.262     0.149
+range       Setup                         1.108     0.465
+range       Hold                         -0.352    -0.195
+cont        Setup                         0.298     0.032
+cont        Hold                          0.405     0.248
+rst_n       Recovery                     -1.187    -0.412
+rst_n       Removal                       1.555     0.528
+code[3:0]   Clock to output, max          2.835     0.972
+code[3:0]   Clock to output, min          2.430     0.856
+valid       Clock to output, max          2.635     0.995
+valid       Clock to output, min          2.316     0.856
+busy        Clock to output, max          2.712     0.927
+busy        Clock to output, min          2.345     0.826
+range_q     Clock to output, max          2.769     0.944
+range_q     Clock to output, min          2.418     0.853
+clk         Period, min                   3.450     1.310
+clk         High time, min                0.941     0.251
+clk         Low time, min                 0.721     0.291
 =========== ========================= ========= =========
 
 The control alone would run at periods down to the figure above, and with a high or low time down to those
@@ -209,26 +210,26 @@ the rising edge of ``en`` until the supply current, averaged over one clock peri
 level again. It is given at the worst phase of ``en``, 30 ns before the falling edge of clk that samples it, which
 gives the shortest window, and at the phase of section 4, 20 ns after a rising edge. The current while awake is
 averaged while wake is high, and the energy of one conversion is the supply charge over the same window as the
-average, times vdd, less the asleep current over that time. The figures come from ``signoff sim
-signoff/backuprailgauge.toml whole --corner tt,ss_cold,ff_hot`` on this design (2026-12-25), core extracted.
+average, times vdd, less the asleep current over that time.
 
 =========================================== ========= ========= ========= ==============
 Current                                     tt        ss_cold   ff_hot    Limit
 =========================================== ========= ========= ========= ==============
 Asleep, bandgap running (uA)                0.493     0.423     0.614     1.5 (0.8)
 Averaged, en to sleep, worst phase (uA)     9.62      7.53      12.56     10 (tt)
-Averaged, en 20 ns after a rising edge (uA) 9.14      7.12      11.78
-Awake, wake high (uA)                       13.70     10.53     17.85
+Averaged, en 20 ns after a rising edge (uA) 9.14      7.02      11.78
+Awake, wake high (uA)                       13.70     10.37     17.85
 One conversion, above asleep (pJ) (1)       115.5     80.9      166.3
 Window of the average (us)                  7.03, 7.48
 =========================================== ========= ========= ========= ==============
 
-(1) At the worst phase. At the other phase the figures are 116.4, 81.2 and 165.3 pJ.
+(1) At the worst phase. At the other phase the figures are 116.4, 80.0 and 165.3 pJ.
 
 .. image:: plots/supply_current.png
 
 *Supply current over a full-range conversion from sleep at each phase of en, whole bench at tt, core extracted,
-control's cells extracted, from the run named above. The dashed lines mark the return to sleep.*
+control's cells extracted, from ``signoff sim signoff/backuprailgauge.toml whole --corner tt`` on the design of
+895bae6, whose figures at tt equal the CI run's. The dashed lines mark the return to sleep.*
 
 6 Reference and full scale
 --------------------------
@@ -246,8 +247,8 @@ vtop TC, box over 0 to 70 C, worst supply (tc), ppm/C       22.0      23.0      
 vref line, 1.62 to 1.98 V (vref), mV/V                      0.79                          1 (aim)
 vtop line, 1.62 to 1.98 V (tc), mV/V                        3.83      4.24      3.67      2 (aim)
 vref sigma, 30 mismatch samples (vref), mV                  3.50                          10
-vref excursion during a conversion (whole), mV              4.73      3.75      5.81      1 (aim)
-vref at the strobe from its value at en (whole), mV         -0.10     -0.13     +0.23     0.3 (aim)
+vref excursion during a conversion (whole), mV              4.73      3.76      5.81      1 (aim)
+vref at the strobe from its value at en (whole), mV         -0.10     -0.13     +0.21     0.3 (aim)
 vtop spread, 5 mismatch samples (codes), mV (1)             1222.7 to 1235.8
 =========================================================== ========= ========= ========= =========
 
@@ -257,7 +258,7 @@ The ladder top's TC and line regulation miss their aims at every corner, as the 
 notes (sections 10, 12 and 17) record. Both rose when the start mirror of the buffer became LVT and again when the
 ladder was cut to 1.4 MOhm for the wake, which gives the ladder a larger share of the buffer's tail. The reference
 sigma is an estimate from 30 samples. vref dips about a microsecond after wake, because the buffer's input pair
-takes its charge before the returning device gives it back, and it is back within 0.23 mV of its value at en by
+takes its charge before the returning device gives it back, and it is back within 0.21 mV of its value at en by
 the strobe. In the CI run of c5a92b2 the largest dip of each conversion came instead as wake fell at cycle 5,
 after the strobe, and it was 0.7 to 1.4 mV larger than the dip after wake in the run of 26a03b0. Its cause has
 not been traced yet. The excursion is above the 1 mV once aimed at, because vref's capacitor
@@ -391,10 +392,10 @@ Figure                                      Value      Limit
 =========================================== ========== =============
 Detailed-route violations                   0          0
 Derate, %                                   5          at least 5
-Setup slack, slow corner (ss, 100 C), ns    293.35     at least 0
-Hold slack, slow corner, ns                 1.068      at least 0
-Setup slack, fast corner (ff, -40 C), ns    297.99     at least 0
-Hold slack, fast corner, ns                 0.341      at least 0
+Setup slack, slow corner (ss, 100 C), ns    292.77     at least 0
+Hold slack, slow corner, ns                 1.157      at least 0
+Setup slack, fast corner (ff, -40 C), ns    297.47     at least 0
+Hold slack, fast corner, ns                 0.293      at least 0
 =========================================== ========== =============
 
 10 Area

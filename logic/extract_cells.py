@@ -162,9 +162,10 @@ def drawn_cell(cell, text, order, kit_body):
     drawn, kit = device_widths(body), device_widths(kit_body)
     if set(drawn) != set(kit) or any(abs(drawn[m] - kit[m]) > 0.01 * kit[m] for m in kit):
         raise ExtractError(f"{cell}: extracted device widths {dict(drawn)} differ from the kit's {dict(kit)}")
-    # Magic lists the capacitors in no fixed order: sort them, and leave out the empty ones
+    # Magic lists the capacitors, and the two nodes of each, in no fixed order:
+    # put the nodes of each in order, sort them, and leave out the empty ones
     devices = [line for line in body if line[0].upper() == "X"]
-    couplings = sorted((words[1], words[2], words[3]) for words in (line.split() for line in body)
+    couplings = sorted((*sorted(words[1:3]), words[3]) for words in (line.split() for line in body)
                        if words[0][0].upper() == "C" and float(words[3].rstrip("f")) != 0)
     if any(not value.endswith("f") for _, _, value in couplings):
         raise ExtractError(f"{cell}: a capacitor is not given in femtofarads")

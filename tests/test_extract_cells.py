@@ -30,7 +30,16 @@ def test_drawn_cell_takes_the_kit_order_and_its_own_name():
     assert lines[-1] == ".ends hd_drawn__inv_1"
     # junction areas kept, the empty capacitor left out, the rest sorted
     assert "ad=0.169" in lines[1]
-    assert lines[3:5] == ["C0 A VPB 0.04506f", "C1 Y VPWR 0.12759f"]
+    assert lines[3:5] == ["C0 A VPB 0.04506f", "C1 VPWR Y 0.12759f"]
+
+
+def test_capacitors_come_out_alike_in_any_order_or_orientation():
+    turned = DRAWN_INV.replace("C0 Y VPWR 0.12759f", "C0 VPWR Y 0.12759f").replace("C2 A VPB", "C2 VPB A")
+    lines = DRAWN_INV.splitlines()
+    shuffled = "\n".join(lines[:5] + [lines[7], lines[5], lines[6]] + lines[8:]) + "\n"
+    first = extract_cells.drawn_cell("sky130_fd_sc_hd__inv_1", DRAWN_INV, ORDER, KIT_INV)
+    for text in (turned, shuffled):
+        assert extract_cells.drawn_cell("sky130_fd_sc_hd__inv_1", text, ORDER, KIT_INV) == first
 
 
 def test_drawn_cell_with_other_ports_or_devices_fails():

@@ -443,3 +443,10 @@ the planned codes with both changes at the three CI corners and at g_ff_lv_hot_r
 g_fs_hv_hot_rchigh of the grid (``signoff sim signoff/outside/grid.toml whole``), whose late-phase averages were
 9.22, 9.43 and 10.24 uA. The third conversion, ten microseconds after the second, drew within 1.7 % of the
 energy of the first, which starts after 25 us asleep.
+
+The CI run of 895bae6 read the same figures at tt and ff_hot, and at ss_cold the same asleep current and late
+average but 7.02 uA, 10.37 uA and 80.0 pJ for the first conversion's average, awake current and energy, against
+7.12 uA, 10.53 uA and 81.2 pJ in the run above. The two runs' netlists held the same elements, with the
+capacitors of bg_core (extracted by signoff) and of the control's cells (extracted by Magic here) listed in
+other orders, so ngspice took other time steps. extract_cells.py now writes its capacitors in one order, nodes
+sorted; signoff's own extraction still lists bg_core's in an order that changes from run to run.

@@ -429,6 +429,11 @@ b3d8e75               47.9       244.8      same design, figures and a shape-ide
                                             layout script, every configuration SIGNOFF
                                             PASS (lock not applicable: no shared/ beside
                                             the clone)
+895bae6               46.0       251.0      wake falls as the last strobe ends, gated
+                                            trees of clkbuf_2, the control's cells
+                                            extracted and a third conversion in the whole
+                                            bench, every configuration SIGNOFF PASS, lock
+                                            passed
 ===================== ========== ========== ==============================================
 
 In the run of 49f615b's design the converter's three planted faults were

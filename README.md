@@ -23,8 +23,9 @@ Supply is 1.62 to 1.98 V and temperature 0 to 70 C. There is no trim.
 ## 1 Results
 
 The sign-off rows of the current design are given in the following table, from its clean-clone CI run
-(`bash .ci/run` at a4486e2). bg_core, bg_startup and ref_buf run as extracted from their layout, and the ladder,
-the comparators and the control's routed gate netlist as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+(`bash .ci/run` at 895bae6). bg_core, bg_startup and ref_buf run as extracted from their layout, and the ladder,
+the comparators and the control's routed gate netlist as schematics; the whole bench takes the control's kit
+cells as extracted from the kit's cell layouts, with the routed wiring. The corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). Rows that the specification sets at typical
 alone show only tt, and tc gives the worst of its three supplies.
 
@@ -52,13 +53,12 @@ alone show only tt, and tc gives the worst of its three supplies.
 | Fine-range DNL yield (model)                  | at least 0.95 | 0.9986       | 0.9636     | 1.0000     |
 | Model ladder top against transistors, mV (1)  | 2             | 0.0035       | 0.0001     | 0.0002     |
 | Route violations, control (flow)              | 0             | 0            |            |            |
-| Setup slack, slow and fast (flow), ns         | at least 0    | 293.3, 298.0 |            |            |
-| Hold slack, slow and fast (flow), ns          | at least 0    | 1.068, 0.341 |            |            |
+| Setup slack, slow and fast (flow), ns         | at least 0    | 292.8, 297.5 |            |            |
+| Hold slack, slow and fast (flow), ns          | at least 0    | 1.157, 0.293 |            |            |
 
 (1) Met as computed, but the comparison cannot fail yet (design review R31, open).
 (2) With the control's kit cells extracted from their layouts and its routed wiring; en rises 20 ns after a rising
-edge of clk, or at its worst phase, 30 ns before the falling edge that samples it (datasheet, section 5). From
-`signoff sim signoff/backuprailgauge.toml whole --corner tt,ss_cold,ff_hot` on this design (2026-12-25).
+edge of clk, or at its worst phase, 30 ns before the falling edge that samples it (datasheet, section 5).
 
 The converter's configuration and those of bg_core, bg_startup and ref_buf end SIGNOFF PASS, and every planted
 fault is caught. The stretch rows of the ladder top's TC and line regulation are unmet and are listed in
