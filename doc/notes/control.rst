@@ -449,4 +449,6 @@ average but 7.02 uA, 10.37 uA and 80.0 pJ for the first conversion's average, aw
 7.12 uA, 10.53 uA and 81.2 pJ in the run above. The two runs' netlists held the same elements, with the
 capacitors of bg_core (extracted by signoff) and of the control's cells (extracted by Magic here) listed in
 other orders, so ngspice took other time steps. extract_cells.py now writes its capacitors in one order, nodes
-sorted; signoff's own extraction still lists bg_core's in an order that changes from run to run.
+sorted; signoff's own extraction still lists bg_core's in an order that changes from run to run. The CI run of
+1400c6d, with that order, read the same late averages at the three corners and at tt 9.10 uA, 13.64 uA and
+115.9 pJ for the first conversion, against 9.14 uA, 13.70 uA and 116.4 pJ at 895bae6.
