@@ -19,13 +19,12 @@ from collections import Counter
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from netlist_spice import flat_name, kit_cells, net_names
+from netlist_spice import kit_cells, net_names
 
 KIT_PREFIX = "sky130_fd_sc_hd__"
 # The extracted subcircuits' own prefix: the kit's name would be taken for the
 # kit's SPICE netlist of the cell.
 OWN_PREFIX = "hd_drawn__"
-UNITS = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
 
 
 class ExtractError(Exception):

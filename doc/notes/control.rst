@@ -400,8 +400,8 @@ in-cell wiring, and raised en 20 ns after a rising edge of clk only. It read 9.3
 CI run of a4486e2. With each kit cell extracted by Magic from the kit's cell layout, each routed net's SPEF
 capacitance, 20 fF on each output and a third conversion with en 30 ns before the falling edge that samples it,
 the same design read 10.06 uA at the present phase and 10.70 uA at the late one, over windows of 7.48 and 7.03
-us (whole bench at tt, 2026-12-25T02:19Z). The converter stayed awake for five periods at 14.07 uA, and the
-control's cells charged about twice what the kit's netlists give.
+us (whole bench at tt, core extracted, 2026-12-25T02:19Z). The converter stayed awake for five periods at
+14.07 uA, and the control's cells charged about twice what the kit's netlists give.
 
 A deck that runs the routed control alone at tt (ngspice, the kit's models, ideal comparator outputs for code 5,
 en at the late phase; written by hand in /tmp and not kept) gives the control's own charge in the window of a
@@ -423,7 +423,7 @@ conversion and asleep, as in the following table.
      - 7.71
      - 1.08
 
-Two changes were made, each judged on the whole bench at tt.
+Two changes were made, each judged on the whole bench at tt with the core extracted.
 
 1. wake falls at the falling edge that ends the last strobe of a conversion instead of at the capture edge half a
    period later. The comparators' SR latches hold their decisions without bias, so the buffer, the ladder and the
