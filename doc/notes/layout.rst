@@ -437,6 +437,8 @@ b3d8e75               47.9       244.8      same design, figures and a shape-ide
 1400c6d               43.1       239.9      same design, the control's capacitors written
                                             in one order, every configuration SIGNOFF
                                             PASS, lock passed
+3abc6a1               42.3       231.6      same design, every configuration SIGNOFF
+                                            PASS, lock passed
 ===================== ========== ========== ==============================================
 
 In the run of 49f615b's design the converter's three planted faults were
