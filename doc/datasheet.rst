@@ -274,8 +274,10 @@ was cut to 2.05 pF for the start-up.
 The start-up is judged after a supply ramp from 0 V and after a dropout. After the ramp, vref settles within
 1 mV of its final value (startup bench). For the dropout, the supply falls from the corner's value to 0 V in 1 us,
 stays there for 20 us and returns in 1 us, with the core loaded as in the converter and the converter asleep, and
-vref settles within 1 mV of its value before the fall (dropout bench). The times are given in the following table.
-The phase margins come from Tian's method at the ports where the loops close (loop and buffer benches).
+vref settles within 1 mV of its value before the fall (dropout bench). These figures hold for a dropout to 0 V.
+After a dip that stops between about 0.5 and 0.9 V, vref settles more slowly, and at 1.62 V and 0 C it can take
+longer than 1000 us. The times are given in the following table. The phase margins come from Tian's method at
+the ports where the loops close (loop and buffer benches).
 
 ========================================== ========= ========= ========= =============
 Figure                                     tt        ss_cold   ff_hot    Limit
